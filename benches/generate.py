@@ -145,6 +145,11 @@ def array_deck():
     out.append(f".tran 50p {stop:.0f}n 0 50p")
 
     out += title("Measures")
+    out.append("* split of each pair as a node, because ngspice caps par() at 99 calls")
+    for column in range(COLUMNS):
+        out.append(f"Bsplit{column:<2} split{column} 0 "
+                   f"v=abs(v(xmac.bl{column})-v(xmac.blb{column}))")
+    out.append("")
     reads = [(index, row, inverse) for index, (kind, row, inverse) in enumerate(ops)
              if kind == "read"]
     for number, (index, row, inverse) in enumerate(reads, start=1):
@@ -152,8 +157,7 @@ def array_deck():
         for column in range(COLUMNS):
             out.append(f".meas tran d{number}_{column} find v(dout{column}) "
                        f"at={start + SAMPLE:.1f}n")
-            out.append(f".meas tran s{number}_{column} find "
-                       f"par('abs(v(xmac.bl{column})-v(xmac.blb{column}))') "
+            out.append(f".meas tran s{number}_{column} find v(split{column}) "
                        f"when v(sae)='vdd/2' rise={number}")
         wrong = []
         for column in range(COLUMNS):
@@ -184,7 +188,7 @@ def standby_deck():
 
     out += title("Supplies")
     out.append("* each macro has its own supply, the pin drivers and loads another")
-    out += ["Vvdd vdd 0 {vdd}", "Vzero vdd0 vdd 0", "Vone vdd1 vdd 0", "Vvss vss 0 0"]
+    out += ["Vvdd vdd 0 {vdd}", "Vzero vdd vdd0 0", "Vone vdd vdd1 0", "Vvss vss 0 0"]
 
     out += title("Pins held in standby by kit cells")
     out.append("* tie cells hold pre_n, wl_en, sae, we, address and data low")
