@@ -217,9 +217,9 @@ def standby_deck():
                 out.append(cell_ic(f"xmac_{copy}", row, column, value))
 
     out += title("Analysis")
-    out.append("* The operating point holds the cells by .ic, so the supply current is")
-    out.append("* close to settled from the start; the average is taken late to be sure.")
-    out.append(".tran 1n 2u 0 20n")
+    out.append("* The operating point of two macros ends in slow gmin stepping, so the")
+    out.append("* transient starts from the .ic state instead and settles in a few ns.")
+    out.append(".tran 1n 2u 0 20n uic")
     out.append(".meas tran i_zero avg i(Vzero) from=1u to=2u")
     out.append(".meas tran i_one  avg i(Vone)  from=1u to=2u")
     out.append(".meas tran idd_q0_na param='1e9 * i_zero'")

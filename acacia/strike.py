@@ -1,0 +1,190 @@
+# ----------------------------------------------------------------------------
+# strike.py    double-exponential strike into a netlist copy
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import pathlib
+import re
+
+import numpy
+
+from acacia.ngspice import SimulationError
+
+RISE        = 2e-12             # s
+FALL        = 15e-12            # s
+
+STRUCK_CELL = "bitcell_struck"
+STRIKE_NAME = "Istrike"
+PEAK_PARAM  = "strike_peak"
+DELAY_PARAM = "strike_delay"
+
+
+# ============================================================================
+# Waveform
+# ============================================================================
+
+def peak_for_charge(charge, rise=RISE, fall=FALL):
+    """Amplitude I0 of I0 (exp(-t/fall) - exp(-t/rise)) that carries charge."""
+    if not fall > rise > 0:
+        raise ValueError(f"fall ({fall}) must exceed rise ({rise}), both positive")
+    return charge / (fall - rise)
+
+
+def exp_source(t, i1, i2, td1, tau1, td2, tau2):
+    """ngspice's EXP source at the times t."""
+    t = numpy.asarray(t, dtype=float)
+    rising = numpy.where(t >= td1, 1.0 - numpy.exp(-numpy.maximum(t - td1, 0.0) / tau1), 0.0)
+    falling = numpy.where(t >= td2, 1.0 - numpy.exp(-numpy.maximum(t - td2, 0.0) / tau2), 0.0)
+    return i1 + (i2 - i1) * rising + (i1 - i2) * falling
+
+
+def source_arguments(peak, delay, rise=RISE, fall=FALL):
+    """EXP arguments (i1 i2 td1 tau1 td2 tau2) of a strike at delay."""
+    return (0.0, peak, delay, rise, delay, fall)
+
+
+# ============================================================================
+# Sites
+# ============================================================================
+
+@dataclasses.dataclass(frozen=True)
+class Site:
+    """One drain junction of the cell, struck in the state that reverses it."""
+    name: str
+    device: str
+    node: str
+    source_from: str
+    source_to: str
+    q_high: bool
+
+    def __post_init__(self):
+        if self.node not in ("q", "qb"):
+            raise ValueError(f"site {self.name}: node {self.node} is not q or qb")
+        node_high = self.q_high if self.node == "q" else not self.q_high
+        if self.device.startswith("N"):
+            reversed_junction = (node_high and self.source_from == self.node
+                                 and self.source_to == "vss")
+        elif self.device.startswith("P"):
+            reversed_junction = (not node_high and self.source_from == "vdd"
+                                 and self.source_to == self.node)
+        else:
+            raise ValueError(f"site {self.name}: device {self.device} is neither N nor P")
+        if not reversed_junction:
+            raise ValueError(f"site {self.name}: the strike does not reverse "
+                             f"{self.device}'s drain junction")
+
+
+# electrons leave an N drain for the substrate, holes leave a P drain for the well
+SITES = (
+    Site("n1", "N1", "q",  "q",   "vss", q_high=True),
+    Site("p1", "P1", "q",  "vdd", "q",   q_high=False),
+    Site("n2", "N2", "qb", "qb",  "vss", q_high=False),
+    Site("p2", "P2", "qb", "vdd", "qb",  q_high=True),
+)
+
+
+def site_by_name(name):
+    for site in SITES:
+        if site.name == name:
+            return site
+    raise KeyError(name)
+
+
+# ============================================================================
+# Netlist copy
+# ============================================================================
+
+def strike_line(site):
+    """Current source of the struck cell, amplitude and delay as parameters."""
+    arguments = source_arguments(f"{{{PEAK_PARAM}}}", f"{{{DELAY_PARAM}}}")
+    text = " ".join(f"{value:g}" if isinstance(value, float) else value
+                    for value in arguments)
+    return f"{STRIKE_NAME} {site.source_from} {site.source_to} exp({text})"
+
+
+def struck_netlist(text, site, instance="XC0", cell="bitcell", parent="column"):
+    """Netlist text with one instance of cell inside parent replaced by a
+    struck variant that carries the strike source of site."""
+    lines = _logical_lines(text)
+
+    cell_start, cell_end = _subckt_span(lines, cell)
+    header = lines[cell_start].split()
+    ports = [name.lower() for name in header[2:]]
+    for node in ("vdd", "vss"):
+        if node not in ports:
+            raise SimulationError(f"subcircuit {cell} has no port {node}")
+    body = lines[cell_start + 1:cell_end]
+    body_nodes = {token.lower() for line in body for token in line.split()[1:]}
+    if site.node not in body_nodes:
+        raise SimulationError(f"subcircuit {cell} has no node {site.node}")
+
+    struck = [" ".join([header[0], STRUCK_CELL] + header[2:]), *body,
+              strike_line(site), f".ends {STRUCK_CELL}"]
+
+    parent_start, parent_end = _subckt_span(lines, parent)
+    hits = [index for index in range(parent_start + 1, parent_end)
+            if lines[index].split() and lines[index].split()[0].lower() == instance.lower()]
+    if len(hits) != 1:
+        raise SimulationError(f"{parent} holds {len(hits)} instances named {instance}")
+    fields = lines[hits[0]].split()
+    if fields[-1].lower() != cell.lower():
+        raise SimulationError(f"{parent}.{instance} is a {fields[-1]}, not a {cell}")
+    lines[hits[0]] = " ".join(fields[:-1] + [STRUCK_CELL])
+
+    # struck variant goes first so the parent finds it whatever the order
+    return "\n".join(["* struck variant of " + cell, *struck, "", *lines]) + "\n"
+
+
+def write_struck_netlist(netlist, folder, site, **where):
+    """Copy the netlist into folder with the strike of site in the copy."""
+    netlist = pathlib.Path(netlist)
+    if not netlist.is_file():
+        raise SimulationError(f"netlist {netlist} does not exist")
+    copy = pathlib.Path(folder) / f"cells_{site.name}.spice"
+    if copy.resolve() == netlist.resolve():
+        raise SimulationError(f"the copy would overwrite {netlist}")
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(struck_netlist(netlist.read_text(), site, **where))
+    return copy
+
+
+def find_strikes(text):
+    """(subcircuit, n+, n-) of every strike source in a netlist text."""
+    strikes = []
+    subckt = None
+    for line in _logical_lines(text):
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            subckt = fields[1].lower()
+        elif keyword == ".ends":
+            subckt = None
+        elif keyword == STRIKE_NAME.lower():
+            strikes.append((subckt, fields[1].lower(), fields[2].lower()))
+    return strikes
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] = lines[-1] + " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def _subckt_span(lines, name):
+    starts = [index for index, line in enumerate(lines)
+              if re.match(rf"\s*\.subckt\s+{re.escape(name)}\s", line + " ", re.IGNORECASE)]
+    if len(starts) != 1:
+        raise SimulationError(f"netlist defines subcircuit {name} {len(starts)} times")
+    for index in range(starts[0] + 1, len(lines)):
+        fields = lines[index].split()
+        if fields and fields[0].lower() == ".subckt":
+            break
+        if fields and fields[0].lower() == ".ends":
+            return starts[0], index
+    raise SimulationError(f"subcircuit {name} has no .ends")

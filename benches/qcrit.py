@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------------
+# qcrit.py    critical charge of a standby cell, four sites
+# ----------------------------------------------------------------------------
+
+import concurrent.futures
+import sys
+import threading
+
+from acacia import qcrit, strike
+from acacia.ngspice import Bench, SimulationError
+
+WORKERS = 2
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def main(environ=None):
+    bench = Bench(environ)
+    progress(f"qcrit: corner {bench.corner}, vdd {bench.vdd:g} V, {bench.temp:g} C, "
+             f"row {qcrit.STRUCK_ROW} struck")
+    stop = threading.Event()
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {site.name: pool.submit(qcrit.search_site, bench, site,
+                                          bench.folder / site.name, progress, stop)
+                   for site in strike.SITES}
+        try:
+            charges = {name: future.result() for name, future in futures.items()}
+        except BaseException:
+            stop.set()
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+
+    # figures only after every site has finished
+    for site in strike.SITES:
+        print(f"qcrit_{site.name}_fc = {charges[site.name]:.2f}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        progress(f"qcrit: {error}")
+        sys.exit(1)

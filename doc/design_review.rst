@@ -1,0 +1,128 @@
+..
+   --------------------------------------------------------------------------
+   design_review.rst    review findings and what covers them
+   --------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings of the plan's review
+================================
+
+The plan was reviewed before any circuit existed. The table below keeps one
+row for each finding, with the case that would have failed, its severity, the
+fix that the design carries and the bench or run that covers it. A finding
+whose part is not built yet is marked open, and its part is on
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 12 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - sae timed from the column's split while the wl_en pin still has to
+       pass the decoder and a driver sized for 16 gates
+     - breaks function
+     - tWS is one datasheet value (1.5 ns from wl_en) at every corner, and
+       the wordline driver is sized for 32 access gates and 74 um of wire
+     - array bench, ``split_min_mv`` at every corner
+   * - 2
+     - P1 strike on the light node near 10 fC in a symmetric cell, because
+       an overdriven N2 pulls qb to the dividing line
+     - breaks qcrit_p1
+     - asymmetric cell: N2 and P2 narrow, P2 long, A2 below N2; the light
+       inverter sized for read and write
+     - qcrit bench at ff_hot and sf_cold before other tuning, then at every
+       corner
+   * - 3
+     - cell pitch set by MIM.c rather than MIM.b
+     - breaks the area budget
+     - to be taken in the drawn column
+     - open: the column is not drawn yet
+   * - 4
+     - heavy-node charge taken with the light node held still, while q
+       follows qb within about 5 ps
+     - breaks the 12 fC stretch
+     - C2 of about 17 fF, weak P1 and N1 relative to A1 so q moves slowly
+     - qcrit_n2 and qcrit_p2 and their typical stretch rows; the predictor
+       half is open because the predictor is not built
+   * - 5
+     - array deck stepping at tstep makes CI too long
+     - breaks the CI budget
+     - ``.tran 50p 640n 0 50p`` (tmax 50 ps), cells set by .ic
+     - array run time at tt and ss_cold, recorded in the README
+   * - 6
+     - planted circuit faults stop meaning anything once the column is drawn
+     - breaks the faults check
+     - sizes of the drawn column read from the subcircuits, a wiring slip
+       for the sense amplifier, a wrong read counted as the full window
+     - open: faults are not planted yet; the access bench already counts a
+       wrong read as the window length
+   * - 7
+     - predictor reads C1 from extracted capacitors only
+     - breaks predictor_heavy
+     - C1 and C2 from a small-signal run of the column
+     - open: the predictor is not built
+   * - 8
+     - output latch follows the bitlines while sae is low, so dout drifts
+       during a write
+     - a bench cannot run
+     - NAND set and reset gated by sae feed an SR latch, so dout changes only
+       while sae is high
+     - access bench with dout preset to the opposite value; array bench reads
+       after writes
+   * - 9
+     - netlists are chosen by cell name, and wire loads inside the column
+       would fail LVS
+     - rows on the wrong netlist
+     - every block is a listed leaf, wire loads live in ``column_wires``, the
+       top netlist holds only the top level
+     - README results table names the netlist of every figure
+   * - 10
+     - standby leaves out the self-test logic, which stays powered
+     - standby figure low
+     - standby budget keeps 50 nA (0.5 uA at ff_hot) for the logic
+     - open: the self-test logic is not built; the standby bench covers the
+       macro alone
+
+2. Cases from the second review
+===============================
+
+Three more cases came from a second reading of the plan. Each is kept below
+with what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Status
+     - Action
+   * - 1
+     - the asymmetric cell leaks differently with q low and q high, so one
+       pattern (or a checkerboard) can hide the worse state
+     - fixed
+     - the standby deck holds two macros, every cell at q = 0 in one and at
+       q = 1 in the other, and prints ``idd_na`` as the larger of
+       ``idd_q0_na`` and ``idd_q1_na``
+   * - 2
+     - the macro model's access time starts inside the column and ignores
+       when sae fires, and the pin table has no sae-to-dout delay or least
+       sae width
+     - not built yet
+     - the model must update dout a sense delay after sae rises, and the pin
+       table must give sae to dout and the least sae width, both checked in
+       the array bench; listed on ``signoff/pending``
+   * - 3
+     - no run co-simulates the self-test with the transistor array
+     - not built yet
+     - a make target will run March C- through d_cosim and Verilator on the
+       transistor array at tt with kit buffers on the pins, and record its
+       result; listed on ``signoff/pending``

@@ -1,0 +1,287 @@
+# ----------------------------------------------------------------------------
+# test_qcrit.py    critical-charge search, decision and bench
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import types
+
+import pytest
+
+from acacia import ngspice, qcrit, strike
+
+ROOT = pathlib.Path(__file__).parent.parent
+NETLIST = ROOT / "tests" / "cases" / "qcrit_cells.spice"
+VDD = 1.2
+
+
+def fake_bench(tmp_path, netlist=NETLIST):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    return types.SimpleNamespace(header=header, netlist=netlist, folder=tmp_path,
+                                 corner="tt", vdd=VDD, temp=27.0)
+
+
+def environment(tmp_path, **changes):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(NETLIST),
+               "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt",
+               "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": "1"}
+    environ.update(changes)
+    return {name: value for name, value in environ.items() if value is not None}
+
+
+def load_bench_script():
+    spec = importlib.util.spec_from_file_location("qcrit_bench", ROOT / "benches" / "qcrit.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def charge_of(deck):
+    peak = float(re.search(rf"\.param {strike.PEAK_PARAM}=(\S+)", deck).group(1))
+    return peak * 13e-12 * 1e15
+
+
+def threshold_simulator(thresholds, calls=None):
+    """Stand-in for ngspice.run: the cell flips above a charge per site."""
+    def run(deck, folder, name):
+        site = pathlib.Path(folder).name
+        if calls is not None:
+            calls.append((site, deck))
+        q_high = strike.site_by_name(site).q_high
+        flips = charge_of(deck) >= thresholds[site]
+        q_end = q_high != flips
+        state = {True: (VDD, 0.0), False: (0.0, VDD)}
+        q_before, qb_before = state[q_high]
+        q_after, qb_after = state[q_end]
+        return {"q_before": q_before, "qb_before": qb_before,
+                "q_end": q_after, "qb_end": qb_after}
+    return run
+
+
+# ============================================================================
+# Decision
+# ============================================================================
+
+@pytest.mark.parametrize("q, qb, expected", [(1.2, 0.0, True), (0.0, 1.2, False),
+                                              (0.9, 0.2, True), (0.2, 0.9, False)])
+def test_read_state(q, qb, expected):
+    assert qcrit.read_state(q, qb, VDD) is expected
+
+
+def test_flip_seen_in_both_orders():
+    assert qcrit.flipped(0.0, 1.2, VDD, q_high=True)
+    assert qcrit.flipped(1.2, 0.0, VDD, q_high=False)
+    assert not qcrit.flipped(1.2, 0.0, VDD, q_high=True)
+    assert not qcrit.flipped(0.0, 1.2, VDD, q_high=False)
+
+
+@pytest.mark.parametrize("q, qb", [(0.6, 0.6), (0.62, 0.0), (1.2, 0.55),
+                                   (1.1, 1.0), (0.05, 0.1)])
+def test_undecided_state_raises(q, qb):
+    with pytest.raises(qcrit.Undecided):
+        qcrit.flipped(q, qb, VDD, q_high=True)
+
+
+def test_undecided_is_a_simulation_error():
+    assert issubclass(qcrit.Undecided, ngspice.SimulationError)
+
+
+# ============================================================================
+# Bisection
+# ============================================================================
+
+def counted(threshold):
+    tried = []
+
+    def flips(charge):
+        tried.append(charge)
+        return charge >= threshold
+    return flips, tried
+
+
+@pytest.mark.parametrize("threshold", [7.33, 12.0, 0.35, 50.0, 63.1])
+def test_bisection_finds_threshold(threshold):
+    flips, tried = counted(threshold)
+    found = qcrit.bisect(flips)
+    assert threshold <= found <= threshold + 0.1
+    assert len(tried) <= 11
+
+
+def test_bisection_never_flipping_gives_upper_bound():
+    flips, tried = counted(1e9)
+    assert qcrit.bisect(flips) == 100.0
+    assert tried == [100.0]
+
+
+def test_bisection_at_low_end_reports_lowest_charge_tried():
+    flips, tried = counted(0.0)
+    found = qcrit.bisect(flips)
+    assert found == min(tried)
+    assert 0.0 < found <= 0.1
+
+
+def test_bisection_at_high_end():
+    flips, _ = counted(99.97)
+    assert 99.97 <= qcrit.bisect(flips) <= 100.0
+
+
+def test_bisection_passes_errors_on():
+    def flips(charge):
+        raise ngspice.SimulationError("ngspice failed")
+    with pytest.raises(ngspice.SimulationError):
+        qcrit.bisect(flips)
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+@pytest.mark.parametrize("name", ["n1", "p1", "n2", "p2"])
+def test_deck_sets_state_and_leaves_strike_to_copy(tmp_path, name):
+    site = strike.site_by_name(name)
+    bench = fake_bench(tmp_path)
+    copy = strike.write_struck_netlist(NETLIST, tmp_path, site)
+    deck = qcrit.deck(bench, site, copy, 10.0, 4e-9)
+
+    assert strike.find_strikes(deck) == []
+    assert strike.STRIKE_NAME.lower() not in deck.lower()
+    assert f'.include "{copy.resolve()}"' in deck
+    assert str(NETLIST) not in deck
+
+    q, qb = (VDD, 0.0) if site.q_high else (0.0, VDD)
+    assert f".ic v(xcol.xc0.q)={q:g} v(xcol.xc0.qb)={qb:g}" in deck
+    assert len(re.findall(r"^\.ic ", deck, re.MULTILINE)) == 16
+
+    peak = float(re.search(r"\.param strike_peak=(\S+)", deck).group(1))
+    assert peak * 13e-12 * 1e15 == pytest.approx(10.0, rel=1e-5)
+
+
+def test_deck_holds_macro_in_standby(tmp_path):
+    deck = qcrit.deck(fake_bench(tmp_path), strike.SITES[0], tmp_path / "c.spice", 5.0, 4e-9)
+    assert len(re.findall(r"^XWLD\d+ wlin\d+ wl\d+ vdd vss wordline_driver", deck, re.M)) == 16
+    for pin in ("pre_n", "we", "sae", "din"):
+        assert re.search(rf"^XB\w+ +{pin} +low vdd vss sg13g2_buf_1", deck, re.M)
+    assert "XFF ffq ffqn vss dout vdd vdd vss sg13g2_dfrbp_1" in deck
+    assert re.search(r"^XWIRE wl0 .* wl15 bl blb vss column_wires", deck, re.M)
+    assert ngspice.measure_names(deck) == ["q_before", "qb_before", "q_end", "qb_end"]
+
+
+def test_deck_other_cells_keep_pattern(tmp_path):
+    first = qcrit.deck(fake_bench(tmp_path), strike.site_by_name("n1"), tmp_path / "c", 5.0, 4e-9)
+    second = qcrit.deck(fake_bench(tmp_path), strike.site_by_name("p1"), tmp_path / "c", 5.0, 4e-9)
+    rest = [line for line in first.splitlines()
+            if line.startswith(".ic") and "xc0." not in line]
+    assert rest == [line for line in second.splitlines()
+                    if line.startswith(".ic") and "xc0." not in line]
+
+
+# ============================================================================
+# Runs on a stand-in simulator
+# ============================================================================
+
+def test_search_finds_thresholds(tmp_path, monkeypatch):
+    thresholds = {"n1": 1e9, "p1": 5.96, "n2": 12.3, "p2": 0.02}
+    calls = []
+    monkeypatch.setattr(ngspice, "run", threshold_simulator(thresholds, calls))
+    bench = fake_bench(tmp_path)
+    original = NETLIST.read_text()
+
+    found = {site.name: qcrit.search_site(bench, site, tmp_path / site.name)
+             for site in strike.SITES}
+
+    assert found["n1"] == 100.0
+    assert 5.96 <= found["p1"] <= 6.06
+    assert 12.3 <= found["n2"] <= 12.4
+    assert 0.02 <= found["p2"] <= 0.1
+    assert NETLIST.read_text() == original
+    for site in strike.SITES:
+        copy = tmp_path / site.name / f"cells_{site.name}.spice"
+        assert strike.find_strikes(copy.read_text()) == \
+            [(strike.STRUCK_CELL, site.source_from, site.source_to)]
+    assert all(strike.STRIKE_NAME not in deck for _, deck in calls)
+
+
+def test_state_lost_before_strike_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, name: {
+        "q_before": 0.0, "qb_before": VDD, "q_end": 0.0, "qb_end": VDD})
+    with pytest.raises(ngspice.SimulationError, match="before the strike"):
+        qcrit.search_site(fake_bench(tmp_path), strike.site_by_name("n1"), tmp_path / "n1")
+
+
+def test_undecided_end_is_run_long_then_raises(tmp_path, monkeypatch):
+    names = []
+
+    def run(deck, folder, name):
+        names.append(name)
+        return {"q_before": VDD, "qb_before": 0.0, "q_end": 0.6, "qb_end": 0.61}
+    monkeypatch.setattr(ngspice, "run", run)
+    with pytest.raises(qcrit.Undecided):
+        qcrit.search_site(fake_bench(tmp_path), strike.site_by_name("n1"), tmp_path / "n1")
+    assert names == ["strike_00", "strike_00_long1"]
+
+
+def test_undecided_end_settled_by_long_run(tmp_path, monkeypatch):
+    windows = []
+
+    def run(deck, folder, name):
+        stop = float(re.search(r"^\.tran \S+ (\S+)", deck, re.M).group(1))
+        windows.append(stop)
+        end = (0.6, 0.6) if len(windows) == 1 else (0.0, VDD)
+        return {"q_before": VDD, "qb_before": 0.0, "q_end": end[0], "qb_end": end[1]}
+    monkeypatch.setattr(ngspice, "run", run)
+    bench = fake_bench(tmp_path)
+    copy = strike.write_struck_netlist(NETLIST, tmp_path, strike.SITES[0])
+    assert qcrit.strike_flips(bench, strike.SITES[0], tmp_path, copy, 50.0, 0)
+    assert windows[1] > windows[0]
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+
+def test_bench_prints_four_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(ngspice, "run", threshold_simulator(
+        {"n1": 1e9, "p1": 5.96, "n2": 12.3, "p2": 15.9}))
+    load_bench_script().main(environment(tmp_path))
+    out = capsys.readouterr().out
+    figures = re.findall(r"^(\w+) = (\S+)$", out, re.M)
+    assert [name for name, _ in figures] == \
+        ["qcrit_n1_fc", "qcrit_p1_fc", "qcrit_n2_fc", "qcrit_p2_fc"]
+    assert float(figures[0][1]) == 100.0
+    assert len(re.findall(r"\w+\s*=", out)) == 4
+
+
+def test_bench_prints_nothing_on_failure(tmp_path, monkeypatch, capsys):
+    def run(deck, folder, name):
+        raise ngspice.SimulationError("timestep too small")
+    monkeypatch.setattr(ngspice, "run", run)
+    with pytest.raises(ngspice.SimulationError):
+        load_bench_script().main(environment(tmp_path))
+    assert "=" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"SIGNOFF_NETLIST": None}, "SIGNOFF_NETLIST"),
+    ({"SIGNOFF_DIR": None}, "SIGNOFF_DIR"),
+    ({"SIGNOFF_NETLIST": "/nonexistent/cells.spice"}, "does not exist"),
+])
+def test_bench_fails_on_missing_input(tmp_path, changes, message):
+    with pytest.raises(ngspice.SimulationError, match=message):
+        load_bench_script().main(environment(tmp_path, **changes))
+
+
+def test_bench_script_exits_nonzero_without_environment(tmp_path):
+    environ = {name: value for name, value in os.environ.items()
+               if not name.startswith("SIGNOFF_")}
+    environ["PYTHONPATH"] = str(ROOT)
+    result = subprocess.run([sys.executable, "benches/qcrit.py"], cwd=ROOT, env=environ,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
