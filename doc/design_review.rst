@@ -36,8 +36,8 @@ whose part is not built yet is marked open, and its part is on
      - P1 strike on the light node near 10 fC in a symmetric cell, because
        an overdriven N2 pulls qb to the dividing line
      - breaks qcrit_p1
-     - asymmetric cell: N2 and P2 narrow, P2 long, A2 below N2; the light
-       inverter sized for read and write
+     - asymmetric cell: N2 and P2 narrow and long (0.30 um and 0.35 um),
+       A2 longer still (0.40 um), the light inverter sized for read and write
      - qcrit bench at ff_hot and sf_cold before other tuning, then at every
        corner
    * - 3
