@@ -1,0 +1,101 @@
+# acacia-latch
+
+acacia-latch is a 256-bit static RAM macro (16 words of 16 bits) on IHP SG13G2 for the always-on domain of a power-management chip. It keeps the chip's state through deep sleep at nanoamp standby current and is built to survive particle strikes while it sleeps. Each 6T cell carries about 17 fF of MIM capacitance (cap_cmim) on one storage node, so the cell is capacitively asymmetric and a strike needs far more charge to upset it than in a plain cell. Its main figure is critical charge.
+
+The macro runs from 1.08 V to 1.32 V and from 0 C to 70 C. Precharge, wordline enable and sense enable are pins timed by the user, so the analog core has no clock or timing chain of its own.
+
+## 1. Block diagram
+
+One word is one row, so there is no column multiplexer. Every column has its own precharge, write driver and sense amplifier.
+
+```
+            a0..a3   wl_en
+              |        |
+        +-----v--------v-----+     wl0 ... wl15
+        |    row_decoder     |---> 16 x wordline_driver ----------------+
+        +--------------------+                                          |
+                                                                        v
+   pre_n  we  sae            +-----------+-----------+-- ... --+-----------+
+     |    |    |             | column 0  | column 1  |         | column 15 |
+     +----+----+-----------> | 16 cells  | 16 cells  |         | 16 cells  |
+                             | precharge | precharge |         | precharge |
+   din0..din15 ------------> | write drv | write drv |         | write drv |
+                             | sense amp | sense amp |         | sense amp |
+                             +-----+-----+-----+-----+-- ... --+-----+-----+
+                                   |           |                     |
+                                 dout0       dout1                dout15
+```
+
+The blocks are hand-written SPICE subcircuits, one a file in `spice/`.
+
+| Block | File | Contents |
+|---|---|---|
+| bitcell | `spice/bitcell.spice` | asymmetric 6T cell, cap_cmim on qb |
+| precharge | `spice/precharge.spice` | PMOS precharge and equaliser |
+| write_driver | `spice/write_driver.spice` | cross-coupled NMOS bitline driver |
+| sense_amp | `spice/sense_amp.spice` | latch sense amplifier, output latch that changes only while sae is high |
+| column | `spice/column.spice` | 16 cells with precharge, write driver and sense amplifier |
+| column_wires | `spice/column_wires.spice` | estimated bitline and wordline wire loads |
+| row_decoder | `spice/row_decoder.spice` | NAND predecode and NOR2 final stage |
+| wordline_driver | `spice/wordline_driver.spice` | two-stage driver for 32 access gates and 74 um of wire |
+| acacia_latch | `spice/acacia_latch.spice` | top level, typed out by `spice/acacia_latch.py` |
+
+## 2. Pins and timing
+
+The pins are listed below. Every pin is active high except pre_n, and standby is all inputs low (wordlines low, precharge on, sense amplifiers off).
+
+| Pin | Direction | Function |
+|---|---|---|
+| a0..a3 | in | word address |
+| din0..din15 | in | write data |
+| we | in | write enable |
+| pre_n | in | precharge, active low |
+| wl_en | in | wordline enable |
+| sae | in | sense enable |
+| dout0..dout15 | out | read data, held while sae is low |
+| vdd, vss | supply | 1.08 V to 1.32 V |
+
+Every bench uses the following pin timing at every corner, counted from the start of a 10 ns operation.
+
+| Event | Time |
+|---|---|
+| pre_n, address, din and we rise | 3.0 ns |
+| wl_en rises (address setup 0.5 ns) | 3.5 ns |
+| sae rises in a read (tWS 1.5 ns) | 5.0 ns |
+| wl_en falls (tWP 4 ns) | 7.5 ns |
+| pre_n, we and sae fall | 8.0 ns |
+| dout sampled | 9.5 ns |
+
+## 3. Results
+
+RESULTS
+
+## 4. Use
+
+The main job simulates the whole array at the typical corner and prints its bit errors and least bitline split:
+
+```
+make typical
+```
+
+The tests of the project's own measurements run with:
+
+```
+make test
+```
+
+`make signoff` runs the whole sign-off, `make sim BENCH=qcrit CORNER=ff_hot` runs one bench at one corner, and `.ci/run` is what CI runs on a clean clone.
+
+## 5. Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation, one thread a run |
+| IHP SG13G2 PDK at `$PDK_ROOT/ihp-sg13g2` | sg13_lv devices, cap_cmim, standard cells for pin drivers and loads |
+| `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
+| Python 3.11 with numpy, scipy, pytest and matplotlib | bench scripts, measurements and their tests |
+| GNU make | netlists, decks, tests and sign-off |
+
+## 6. Documents
+
+`doc/design_review.rst` holds the review findings and what covers each, and `doc/failures.rst` the failures met in design with their causes and fixes. What is not built or not met yet is listed in `signoff/pending`, which CI prints.
