@@ -68,7 +68,28 @@ Every bench uses the following pin timing at every corner, counted from the star
 
 ## 3. Results
 
-RESULTS
+Every figure below comes from one CI run: `.ci/run` on a clean clone of commit e2f063b on 2026-12-25, which ran `signoff run signoff/acacia_latch.toml` at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot). Every figure is simulated on schematics. No block is drawn yet, so none comes from an extracted layout, and no figure comes from a model. The signoff verdict of that run was SIGNOFF OPEN, because the rows of the parts not yet built are open.
+
+| Row | Limit | tt | Worst corner | Netlist |
+|---|---|---|---|---|
+| function (bit errors, checkerboard and inverse) | 0 bits | 0 | 0 at every corner | whole macro |
+| least bitline split at sae (printed, not a row) | | 1037 mV | 782 mV (ss_cold) | whole macro |
+| qcrit_n1 | at least 8 fC | 100 fC (no flip) | 100 fC at every corner | column |
+| qcrit_p1 | at least 8 fC | 39.8 fC | 16.8 fC (sf_cold) | column |
+| qcrit_n2 | at least 8 fC | 14.1 fC | 12.3 fC (sf_cold) | column |
+| qcrit_p2 | at least 8 fC | 15.7 fC | 13.8 fC (fs_hot) | column |
+| qcrit_n2_typical (stretch) | at least 12 fC at tt | 14.1 fC | | column |
+| qcrit_p2_typical (stretch) | at least 12 fC at tt | 15.7 fC | | column |
+| standby_typical | at most 200 nA at tt | 27.0 nA (q = 1; 19.1 nA with q = 0) | | whole macro |
+| standby_fast_hot | at most 2500 nA at ff_hot | | 1196 nA (q = 1; 1005 nA with q = 0) | whole macro |
+| access_time | at most 5 ns | 0.378 ns | 0.648 ns (ss_cold) | column |
+| read_margin (30 seeds at tt) | at least 200 mV | 990 mV (worst seed) | | column |
+| read_errors (30 seeds at tt) | 0 bits | 0 | | column |
+| model_access | at most 15 % | not built | | model |
+| predictor_heavy, predictor_light (stretch) | 20 %, 0 sites | not built | | model |
+| bist_bench, bist_reset, bist flow rows | | not built | | logic |
+
+"Whole macro" is `spice/acacia_latch.spice` with every block's schematic, and "column" is the column schematic with `column_wires` and a `wordline_driver`. The critical charge is found on row 0 of the column in standby. The array deck took 21 to 25 minutes a corner in that run (ngspice with KLU, five corners side by side on 8 cores), and the whole of `.ci/run` took 25 minutes.
 
 ## 4. Use
 
