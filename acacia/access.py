@@ -136,19 +136,19 @@ def split_time(table, row, vdd):
     return waveform.first_crossing(time, split, SPLIT, "rise", before=end)
 
 
-def buffer_delay(table, sense_at, vdd):
-    """sae buffer delay, from its source centre to sae at 50 %."""
-    moment = waveform.first_crossing(table["time"], table["v(sae)"], vdd / 2, "rise")
-    if moment is None or moment < sense_at:
-        raise SimulationError("sae never rises after its source")
-    return moment - sense_at
-
-
 def sense_time(table, vdd):
     moment = waveform.first_crossing(table["time"], table["v(sae)"], vdd / 2, "rise")
     if moment is None:
         raise SimulationError("sae never reaches 50 %")
     return moment
+
+
+def buffer_delay(table, sense_at, vdd):
+    """sae buffer delay, from its source centre to sae at 50 %."""
+    moment = sense_time(table, vdd)
+    if moment < sense_at:
+        raise SimulationError("sae rises before its source")
+    return moment - sense_at
 
 
 def access_time(table, row, data, vdd):
