@@ -2,10 +2,10 @@
 # qcrit.py    critical-charge search on one column cell
 # ----------------------------------------------------------------------------
 
-import math
 import pathlib
+import re
 
-from acacia import ngspice, strike
+from acacia import ngspice, nodes, strike
 from acacia.ngspice import SimulationError
 
 ROWS = 16
@@ -16,12 +16,14 @@ STRUCK_ROW = 0
 
 SETTLE      = 1e-9             # s, .ic release to strike
 WINDOWS     = (4e-9, 16e-9)    # s, strike to end, the long one after an undecided end
-STEP        = 10e-12           # s, largest step outside the strike
+STEP        = 100e-12          # s, largest step outside the strike
 STRIKE_STEP = 1e-12            # s, largest step during the strike
-STRIKE_SPAN = 200e-12          # s, about 13 fall time constants
+STRIKE_SPAN = 60e-12           # s, rise and four fall time constants
 CHARGE_MAX  = 100.0            # fC
 RESOLUTION  = 0.1              # fC
+GROWTH      = 1.5              # step of the bracket around the first estimate
 BAND        = 0.1              # fraction of vdd either side of vdd/2 that decides nothing
+CMIM        = 1.5              # fF/um2, cap_cmim at typical
 
 
 class Undecided(SimulationError):
@@ -59,16 +61,16 @@ def flipped(q, qb, vdd, q_high):
 # Deck
 # ============================================================================
 
-def cell_node(row, node):
-    return f"v(xcol.xc{row}.{node})"
-
-
-def deck(bench, site, netlist_copy, charge_fc, window):
+def deck(bench, site, netlist_copy, charge_fc, window, flat=False):
     """Standby column with the struck cell of site, one charge, one window."""
     vdd = bench.vdd
     stop = SETTLE + window
     peak = strike.peak_for_charge(charge_fc * 1e-15)
     wordlines = " ".join(f"wl{row}" for row in range(ROWS))
+    column = nodes.Column("xcol", flat)
+
+    def cell_node(row, node):
+        return f"v({column.cell(row, node)})"
 
     lines = [f"qcrit {site.name} strike of {charge_fc:.4f} fC at {bench.corner}",
              f'.include "{pathlib.Path(bench.header).resolve()}"',
@@ -85,10 +87,10 @@ def deck(bench, site, netlist_copy, charge_fc, window):
              "XBPRE pre_n low vdd vss sg13g2_buf_1",
              "XBWE  we    low vdd vss sg13g2_buf_1",
              "XBSAE sae   low vdd vss sg13g2_buf_1",
-             "XBDIN din   low vdd vss sg13g2_buf_1"]
+             "XBDIN din   low vdd vss sg13g2_buf_1",
+             "XBWL  wlin  low vdd vss sg13g2_buf_1"]
     for row in range(ROWS):
-        lines.append(f"XBWL{row} wlin{row} low vdd vss sg13g2_buf_1")
-        lines.append(f"XWLD{row} wlin{row} wl{row} vdd vss wordline_driver")
+        lines.append(f"XWLD{row} wlin wl{row} vdd vss wordline_driver")
 
     lines += ["",
               "* column, wire loads and output load",
@@ -114,7 +116,7 @@ def deck(bench, site, netlist_copy, charge_fc, window):
               "",
               "* strike and decision",
               f".save {struck_q} {struck_qb}",
-              f".tran {STEP:g} {stop:g} 0 {STEP:g}",
+              f".tran {STEP:g} {stop:g}",
               f".meas tran q_before  find {struck_q}  at={SETTLE - 10e-12:g}",
               f".meas tran qb_before find {struck_qb} at={SETTLE - 10e-12:g}",
               f".meas tran q_end     find {struck_q}  at={stop:g}",
@@ -127,30 +129,107 @@ def deck(bench, site, netlist_copy, charge_fc, window):
 # Search
 # ============================================================================
 
-def bisect(flips, upper=CHARGE_MAX, resolution=RESOLUTION):
-    """Least charge in (0, upper] found to flip, to within resolution. upper
-    itself is returned when it does not flip, and the lowest charge tried
-    when every charge flips."""
-    if not flips(upper):
-        return upper
-    low, high = 0.0, upper
-    for _ in range(math.ceil(math.log2(upper / resolution))):
+def bracket(flips, estimate, upper=CHARGE_MAX, resolution=RESOLUTION, growth=GROWTH,
+            known=None):
+    """Least charge in (0, upper] found to flip, to within resolution. The
+    charge steps by growth from the first estimate until the outcome turns,
+    and the bracket found is then bisected. known holds outcomes already
+    run, by charge. upper is returned when it does not flip, and the lowest
+    charge tried when every charge flips."""
+    if not estimate > 0 or not growth > 1:
+        raise ValueError(f"estimate {estimate} and growth {growth} must be positive, growth above 1")
+    outcomes = dict(known or {})
+
+    def test(charge):
+        if charge not in outcomes:
+            outcomes[charge] = flips(charge)
+        return outcomes[charge]
+
+    low = max([0.0] + [charge for charge, flip in outcomes.items() if not flip])
+    flipping = [charge for charge, flip in outcomes.items() if flip]
+    high = min(flipping) if flipping else None
+
+    charge = min(estimate, upper)
+    if test(charge):
+        high = charge
+        while high - low > resolution:
+            charge = max(high / growth, low)
+            if charge <= resolution or charge == low:
+                break
+            if not test(charge):
+                low = charge
+                break
+            high = charge
+    else:
+        low = charge
+        while high is None:
+            if low >= upper:
+                return upper
+            charge = min(low * growth, upper)
+            if test(charge):
+                high = charge
+            else:
+                low = charge
+
+    while high - low > resolution:
         middle = (low + high) / 2
-        if flips(middle):
+        if test(middle):
             high = middle
         else:
             low = middle
     return high
 
 
-def strike_flips(bench, site, folder, netlist_copy, charge_fc, index, log=None, stop=None):
+def storage_capacitance(text, row=STRUCK_ROW):
+    """cap_cmim on the heavy node of one row in F, from the cell subcircuit
+    of the schematic or from the flat column."""
+    lines = nodes.logical_lines(text)
+    if nodes.is_flat(text):
+        span = nodes.subckt_span(lines, nodes.COLUMN)
+        node = nodes.Column("", flat=True).local(nodes.cell_instance(row), "qb")
+    else:
+        span = nodes.subckt_span(lines, nodes.BITCELL)
+        node = "qb"
+    area = 0.0
+    for line in lines[span[0] + 1:span[1]]:
+        fields = line.split()
+        words = [field.lower() for field in fields if "=" not in field]
+        if "cap_cmim" not in words or node not in words[1:words.index("cap_cmim")]:
+            continue
+        sizes = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+        try:
+            area += _micron(sizes["w"]) * _micron(sizes["l"])
+        except (KeyError, ValueError):
+            raise SimulationError(f"cap_cmim line without a readable w and l: {line}") from None
+    if area == 0.0:
+        raise SimulationError(f"no cap_cmim on {node}")
+    return CMIM * area * 1e-15
+
+
+def _micron(text):
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(u?)", text)
+    if not match:
+        raise ValueError(text)
+    value = float(match.group(1))
+    return value if match.group(2) else value * 1e6
+
+
+def first_estimate(capacitance, vdd):
+    """C2 min(VM, vdd - VM) in fC with VM at vdd/2, the charge that takes
+    the heavy node to the switching point if the light node follows it."""
+    switching = vdd / 2
+    return capacitance * min(switching, vdd - switching) * 1e15
+
+
+def strike_flips(bench, site, folder, netlist_copy, charge_fc, index, log=None, stop=None,
+                 flat=False):
     """Run one strike and tell whether the cell flipped. An undecided end is
     run once more over the long window before it raises."""
     for attempt, window in enumerate(WINDOWS):
         if stop is not None and stop.is_set():
             raise SimulationError(f"site {site.name} stopped after a failure elsewhere")
         name = f"strike_{index:02d}" + ("" if attempt == 0 else f"_long{attempt}")
-        values = ngspice.run(deck(bench, site, netlist_copy, charge_fc, window),
+        values = ngspice.run(deck(bench, site, netlist_copy, charge_fc, window, flat),
                              folder, name)
         try:
             before = read_state(values["q_before"], values["qb_before"], bench.vdd)
@@ -173,16 +252,28 @@ def strike_flips(bench, site, folder, netlist_copy, charge_fc, index, log=None, 
 
 
 def search_site(bench, site, folder, log=None, stop=None):
-    """Critical charge of site in fC."""
+    """Critical charge of site in fC. A light-node site is struck at the
+    upper charge first, since it often holds there and needs no search."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist_copy = strike.write_struck_netlist(bench.netlist, folder, site,
-                                               instance=f"XC{STRUCK_ROW}")
+    text = pathlib.Path(bench.netlist).read_text()
+    flat = nodes.is_flat(text)
+    estimate = first_estimate(storage_capacitance(text), bench.vdd)
+    netlist_copy = strike.write_struck_netlist(bench.netlist, folder, site, row=STRUCK_ROW)
     runs = []
 
     def flips(charge_fc):
         runs.append(charge_fc)
         return strike_flips(bench, site, folder, netlist_copy, charge_fc,
-                            len(runs) - 1, log=log, stop=stop)
+                            len(runs) - 1, log=log, stop=stop, flat=flat)
 
-    return bisect(flips)
+    known = {}
+    if site.node == "q":
+        known[CHARGE_MAX] = flips(CHARGE_MAX)
+        if not known[CHARGE_MAX]:
+            return CHARGE_MAX
+    result = bracket(flips, estimate, known=known)
+    if log:
+        log(f"qcrit {site.name}: {result:.2f} fC after {len(runs)} strikes "
+            f"from a first estimate of {estimate:.2f} fC")
+    return result

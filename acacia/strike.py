@@ -4,10 +4,10 @@
 
 import dataclasses
 import pathlib
-import re
 
 import numpy
 
+from acacia import nodes
 from acacia.ngspice import SimulationError
 
 RISE        = 2e-12             # s
@@ -94,34 +94,60 @@ def site_by_name(name):
 # Netlist copy
 # ============================================================================
 
-def strike_line(site):
-    """Current source of the struck cell, amplitude and delay as parameters."""
+def strike_line(site, rename=None):
+    """Current source of the struck cell, amplitude and delay as parameters.
+    rename maps the cell's q and qb to the names they have where the source
+    is placed."""
+    rename = rename or {}
     arguments = source_arguments(f"{{{PEAK_PARAM}}}", f"{{{DELAY_PARAM}}}")
     text = " ".join(f"{value:g}" if isinstance(value, float) else value
                     for value in arguments)
-    return f"{STRIKE_NAME} {site.source_from} {site.source_to} exp({text})"
+    source_from = rename.get(site.source_from, site.source_from)
+    source_to = rename.get(site.source_to, site.source_to)
+    return f"{STRIKE_NAME} {source_from} {source_to} exp({text})"
 
 
-def struck_netlist(text, site, instance="XC0", cell="bitcell", parent="column"):
-    """Netlist text with one instance of cell inside parent replaced by a
-    struck variant that carries the strike source of site."""
-    lines = _logical_lines(text)
+def struck_netlist(text, site, row=0, cell="bitcell", parent="column"):
+    """Netlist text with the strike of site on the cell of one row. In the
+    schematic the cell's instance is replaced by a struck variant of the cell
+    that carries the source. The extracted column is flat, so the source goes
+    into the column's own body between that cell's named nets."""
+    if nodes.is_flat(text, parent, cell):
+        return _struck_flat(text, site, row, parent)
+    return _struck_variant(text, site, nodes.cell_instance(row), cell, parent)
 
-    cell_start, cell_end = _subckt_span(lines, cell)
+
+def _struck_flat(text, site, row, parent):
+    lines = nodes.logical_lines(text)
+    start, end = nodes.subckt_span(lines, parent)
+    column = nodes.Column("", flat=True)
+    rename = {node: column.local(nodes.cell_instance(row), node) for node in ("q", "qb")}
+    line = strike_line(site, rename)
+    known = nodes.body_nodes(lines, (start, end))
+    for node in line.split()[1:3]:
+        if node not in known:
+            raise SimulationError(f"{parent} has no net {node}")
+    lines.insert(end, line)
+    return "\n".join(lines) + "\n"
+
+
+def _struck_variant(text, site, instance, cell, parent):
+    lines = nodes.logical_lines(text)
+
+    cell_start, cell_end = nodes.subckt_span(lines, cell)
     header = lines[cell_start].split()
     ports = [name.lower() for name in header[2:]]
     for node in ("vdd", "vss"):
         if node not in ports:
             raise SimulationError(f"subcircuit {cell} has no port {node}")
     body = lines[cell_start + 1:cell_end]
-    body_nodes = {token.lower() for line in body for token in line.split()[1:]}
-    if site.node not in body_nodes:
+    if site.node not in nodes.body_nodes(lines, (cell_start, cell_end)):
         raise SimulationError(f"subcircuit {cell} has no node {site.node}")
 
     struck = [" ".join([header[0], STRUCK_CELL] + header[2:]), *body,
               strike_line(site), f".ends {STRUCK_CELL}"]
 
-    parent_start, parent_end = _subckt_span(lines, parent)
+    parent_start, parent_end = nodes.subckt_span(lines, parent)
     hits = [index for index in range(parent_start + 1, parent_end)
             if lines[index].split() and lines[index].split()[0].lower() == instance.lower()]
     if len(hits) != 1:
@@ -152,7 +178,7 @@ def find_strikes(text):
     """(subcircuit, n+, n-) of every strike source in a netlist text."""
     strikes = []
     subckt = None
-    for line in _logical_lines(text):
+    for line in nodes.logical_lines(text):
         fields = line.split()
         if not fields:
             continue
@@ -164,27 +190,3 @@ def find_strikes(text):
         elif keyword == STRIKE_NAME.lower():
             strikes.append((subckt, fields[1].lower(), fields[2].lower()))
     return strikes
-
-
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] = lines[-1] + " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
-
-
-def _subckt_span(lines, name):
-    starts = [index for index, line in enumerate(lines)
-              if re.match(rf"\s*\.subckt\s+{re.escape(name)}\s", line + " ", re.IGNORECASE)]
-    if len(starts) != 1:
-        raise SimulationError(f"netlist defines subcircuit {name} {len(starts)} times")
-    for index in range(starts[0] + 1, len(lines)):
-        fields = lines[index].split()
-        if fields and fields[0].lower() == ".subckt":
-            break
-        if fields and fields[0].lower() == ".ends":
-            return starts[0], index
-    raise SimulationError(f"subcircuit {name} has no .ends")

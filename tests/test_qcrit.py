@@ -94,7 +94,7 @@ def test_undecided_is_a_simulation_error():
 
 
 # ============================================================================
-# Bisection
+# Bracket search
 # ============================================================================
 
 def counted(threshold):
@@ -106,37 +106,98 @@ def counted(threshold):
     return flips, tried
 
 
-@pytest.mark.parametrize("threshold", [7.33, 12.0, 0.35, 50.0, 63.1])
-def test_bisection_finds_threshold(threshold):
+@pytest.mark.parametrize("threshold", [7.33, 12.0, 0.35, 50.0, 63.1, 14.06])
+def test_bracket_finds_threshold(threshold):
     flips, tried = counted(threshold)
-    found = qcrit.bisect(flips)
+    found = qcrit.bracket(flips, 9.4)
     assert threshold <= found <= threshold + 0.1
-    assert len(tried) <= 11
+    assert len(tried) <= 16
 
 
-def test_bisection_never_flipping_gives_upper_bound():
+@pytest.mark.parametrize("estimate", [2.0, 13.0, 30.0, 100.0])
+def test_bracket_result_does_not_hang_on_the_estimate(estimate):
+    flips, _ = counted(14.06)
+    assert 14.06 <= qcrit.bracket(flips, estimate) <= 14.16
+
+
+def test_bracket_near_a_good_estimate_needs_few_strikes():
+    # heavy node at tt: first estimate C2 vdd / 2 of 10.2 fC, charge 14.06 fC
+    flips, tried = counted(14.06)
+    qcrit.bracket(flips, 10.2)
+    assert len(tried) <= 8
+    flips, bisected = counted(14.06)
+    qcrit.bracket(flips, 50.0, growth=2.0)
+    assert len(tried) < len(bisected)
+
+
+def test_bracket_never_flipping_gives_upper_bound():
     flips, tried = counted(1e9)
-    assert qcrit.bisect(flips) == 100.0
-    assert tried == [100.0]
+    assert qcrit.bracket(flips, 9.4) == 100.0
+    assert tried[-1] == 100.0
+    assert tried == sorted(tried)
 
 
-def test_bisection_at_low_end_reports_lowest_charge_tried():
+def test_bracket_at_low_end_reports_lowest_charge_tried():
     flips, tried = counted(0.0)
-    found = qcrit.bisect(flips)
+    found = qcrit.bracket(flips, 9.4)
     assert found == min(tried)
     assert 0.0 < found <= 0.1
 
 
-def test_bisection_at_high_end():
+def test_bracket_at_high_end():
     flips, _ = counted(99.97)
-    assert 99.97 <= qcrit.bisect(flips) <= 100.0
+    assert 99.97 <= qcrit.bracket(flips, 9.4) <= 100.0
 
 
-def test_bisection_passes_errors_on():
+def test_bracket_uses_known_outcomes():
+    flips, tried = counted(39.84)
+    found = qcrit.bracket(flips, 9.4, known={100.0: True})
+    assert 39.84 <= found <= 39.94
+    assert 100.0 not in tried
+
+
+def test_bracket_refuses_a_bad_estimate():
+    flips, _ = counted(5.0)
+    for estimate, growth in ((0.0, 1.5), (-1.0, 1.5), (5.0, 1.0)):
+        with pytest.raises(ValueError):
+            qcrit.bracket(flips, estimate, growth=growth)
+
+
+def test_bracket_passes_errors_on():
     def flips(charge):
         raise ngspice.SimulationError("ngspice failed")
     with pytest.raises(ngspice.SimulationError):
-        qcrit.bisect(flips)
+        qcrit.bracket(flips, 9.4)
+
+
+# ============================================================================
+# First estimate
+# ============================================================================
+
+def test_storage_capacitance_of_the_schematic_cell():
+    # 3.16 um x 3.60 um of 1.5 fF/um2
+    assert qcrit.storage_capacitance(NETLIST.read_text()) == pytest.approx(17.064e-15, rel=1e-9)
+
+
+def test_storage_capacitance_of_the_flat_column():
+    text = (ROOT / "tests" / "cases" / "column_flat.spice").read_text()
+    assert qcrit.storage_capacitance(text, row=0) == pytest.approx(1.5e-15 * 3.16 * 3.60, rel=1e-9)
+    assert qcrit.storage_capacitance(text, row=1) == pytest.approx(1.5e-15 * 1.58 * 1.80, rel=1e-9)
+
+
+def test_storage_capacitance_needs_a_cap():
+    text = NETLIST.read_text().replace("XC2 vss qb cap_cmim", "XC2 vss q cap_cmim")
+    with pytest.raises(ngspice.SimulationError, match="no cap_cmim"):
+        qcrit.storage_capacitance(text)
+    text = NETLIST.read_text().replace("w=3.16u l=3.60u", "w=3.16x l=3.60u")
+    with pytest.raises(ngspice.SimulationError, match="readable"):
+        qcrit.storage_capacitance(text)
+
+
+def test_first_estimate():
+    # 17 fF at vdd / 2 of 1.2 V
+    assert qcrit.first_estimate(17e-15, 1.2) == pytest.approx(10.2)
+    assert qcrit.first_estimate(17e-15, 1.08) == pytest.approx(9.18)
 
 
 # ============================================================================
@@ -165,7 +226,8 @@ def test_deck_sets_state_and_leaves_strike_to_copy(tmp_path, name):
 
 def test_deck_holds_macro_in_standby(tmp_path):
     deck = qcrit.deck(fake_bench(tmp_path), strike.SITES[0], tmp_path / "c.spice", 5.0, 4e-9)
-    assert len(re.findall(r"^XWLD\d+ wlin\d+ wl\d+ vdd vss wordline_driver", deck, re.M)) == 16
+    assert len(re.findall(r"^XWLD\d+ wlin wl\d+ vdd vss wordline_driver", deck, re.M)) == 16
+    assert re.search(r"^XBWL +wlin +low vdd vss sg13g2_buf_1", deck, re.M)
     for pin in ("pre_n", "we", "sae", "din"):
         assert re.search(rf"^XB\w+ +{pin} +low vdd vss sg13g2_buf_1", deck, re.M)
     assert "XFF ffq ffqn vss dout vdd vdd vss sg13g2_dfrbp_1" in deck

@@ -165,7 +165,7 @@ def test_copy_catches_swapped_polarity(tmp_path):
 
 
 def test_copy_of_other_row(tmp_path):
-    copy = strike.write_struck_netlist(NETLIST, tmp_path, strike.SITES[0], instance="XC5")
+    copy = strike.write_struck_netlist(NETLIST, tmp_path, strike.SITES[0], row=5)
     lines = [line for line in copy.read_text().splitlines() if strike.STRUCK_CELL in line]
     assert any(line.startswith("XC5 ") for line in lines)
     assert not any(line.startswith("XC0 ") for line in lines)
