@@ -2,7 +2,7 @@
 # access.py    column read access time, decks and analysis
 # ----------------------------------------------------------------------------
 
-from acacia import waveform
+from acacia import nodes, waveform
 from acacia.ngspice import SimulationError
 
 ROWS            = 16
@@ -39,9 +39,10 @@ def step_source(name, node, centre, vdd):
             f"{centre + EDGE / 2:.4e} {vdd:g})")
 
 
-def deck(preamble, vdd, row, data, sense_at, title):
+def deck(preamble, vdd, row, data, sense_at, title, flat=False):
     """Read of one cell of the column. sense_at is the centre of the sae
     source edge."""
+    column = nodes.Column("xcol", flat)
     if not 0 <= row < ROWS or data not in (0, 1):
         raise ValueError(f"no cell row {row} holding {data}")
     wordlines = " ".join(f"wl{index}" for index in range(ROWS))
@@ -82,7 +83,7 @@ def deck(preamble, vdd, row, data, sense_at, title):
     for index in range(ROWS):
         value = data if index == row else 1 - data
         q, qb = (vdd, 0) if value else (0, vdd)
-        out.append(f".ic v(xcol.xc{index}.q)={q:g} v(xcol.xc{index}.qb)={qb:g}")
+        out.append(f".ic v({column.cell(index, 'q')})={q:g} v({column.cell(index, 'qb')})={qb:g}")
     out.append("")
 
     # dout is preset to the opposite of the data by .ic on the output latch
@@ -90,8 +91,8 @@ def deck(preamble, vdd, row, data, sense_at, title):
     # holds whatever it last read while sae is low.
     lat = vdd if not data else 0
     out += ["* dout preset",
-            f".ic v(xcol.xsa.lat)={lat:g} v(xcol.xsa.lat_n)={vdd - lat:g}",
-            f".ic v(xcol.xsa.dout_n)={vdd - lat:g} v(dout)={lat:g}",
+            f".ic v({column.sense('lat')})={lat:g} v({column.sense('lat_n')})={vdd - lat:g}",
+            f".ic v({column.sense('dout_n')})={vdd - lat:g} v(dout)={lat:g}",
             ""]
 
     vectors = " ".join(columns(row))

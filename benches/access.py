@@ -3,21 +3,37 @@
 # access.py    read access time of the column
 # ----------------------------------------------------------------------------
 
+import pathlib
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from acacia import access, ngspice, waveform
+from acacia import access, ngspice, nodes, waveform
 
 PARALLEL = 2
+DRIVER = pathlib.Path("spice/wordline_driver.spice")
 
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
+def preamble(bench):
+    """Header and cells from signoff, and the wordline driver from its own
+    schematic where the configuration lists the column alone."""
+    text = bench.preamble()
+    if not re.search(r"^\s*\.subckt\s+wordline_driver\s", bench.netlist.read_text(),
+                     re.MULTILINE | re.IGNORECASE):
+        if not DRIVER.is_file():
+            raise ngspice.SimulationError(f"{DRIVER} does not exist")
+        text += f'.include "{DRIVER.resolve()}"\n'
+    return text
+
+
 def simulate(bench, row, data, sense_at, kind):
     title = f"{kind}_{access.case_name(row, data)}"
-    text = access.deck(bench.preamble(), bench.vdd, row, data, sense_at, title)
+    flat = nodes.is_flat(bench.netlist.read_text())
+    text = access.deck(preamble(bench), bench.vdd, row, data, sense_at, title, flat)
     ngspice.run(text, bench.folder, title)
     return waveform.read_table(bench.folder / f"{title}.txt", access.columns(row))
 

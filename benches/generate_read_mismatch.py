@@ -13,7 +13,7 @@ ROWS = 16
 # datasheet pin timing and deck layout, shared with the array deck
 sys.path.insert(0, str(HERE))
 from generate import (EDGE, PERIOD, PRECHARGE_END, SAMPLE, SENSE_ON,  # noqa: E402
-                      STANDBY, WORDLINE_OFF, WORDLINE_ON, title, wrapped)
+                      STANDBY, WORDLINE_OFF, WORDLINE_ON, title, transient, wrapped)
 
 
 def stored(row, inverse):
@@ -122,21 +122,21 @@ def deck():
     out.append(f".ic v(xcol.xsa.lat)={lat} v(xcol.xsa.lat_n)={lat_n}")
 
     out += title("Analysis")
-    stop = len(operations()) * PERIOD
     out.append(".save v(dout) " + " ".join(f"v(qqb{row})" for row in range(ROWS)))
-    out.append(f".tran 50p {stop:.0f}n 0 50p")
+    out += transient(len(operations()))
 
     out += title("Measures")
     out.append("* cell pair differences as nodes, because ngspice caps par() at 99 calls")
     for row in range(ROWS):
         out.append(f"Bqqb{row:<2} qqb{row:<2} 0 v=abs(v(xcol.xc{row}.q)-v(xcol.xc{row}.qb))")
     out.append("")
-    out.append("* The pair window runs on to standby, past the wordline fall at the")
-    out.append("* driver, and the cell sits at its rails on either side of the pulse.")
+    out.append("* The pair window runs on to the sample in the next precharge, past the")
+    out.append("* wordline fall at the driver, and the cell sits at its rails on either")
+    out.append("* side of the pulse.")
     for number, start, row, expected in reads():
         out.append(f".meas tran pair{number} min v(qqb{row}) "
-                   f"from={start + WORDLINE_ON:.1f}n to={start + STANDBY:.1f}n")
-        out.append(f".meas tran dout{number} find v(dout) at={start + SAMPLE:.1f}n")
+                   f"from={start + WORDLINE_ON:.3f}n to={start + SAMPLE:.3f}n")
+        out.append(f".meas tran dout{number} find v(dout) at={start + SAMPLE:.3f}n")
         wrong = "<" if expected else ">"
         out.append(f".meas tran err{number} param='(dout{number} {wrong} vdd/2 ? 1 : 0)'")
     out.append("")

@@ -11,7 +11,8 @@ import pytest
 BENCHES = pathlib.Path(__file__).parent.parent / "benches"
 DECK = BENCHES / "read_mismatch.sp"
 ROWS = 16
-PERIOD = 10.0
+PERIOD = 5.0
+PHASE = 1.25
 
 
 def load_generator():
@@ -82,18 +83,20 @@ def modelled_reads(lines):
     stop = float(re.search(r"\.tran \S+ (\S+)n", "\n".join(lines)).group(1))
     cells = initial_cells(lines)
     reads = []
-    for index in range(round(stop / PERIOD)):
+    for index in range(int(stop // PERIOD)):
         start = index * PERIOD
-        high = [row for row in range(ROWS) if at(pins[f"wl{row}_s"], start + 5.5)]
+        # last phase of the operation: wordline, and sae or we, all high
+        late = start + 3.5 * PHASE
+        high = [row for row in range(ROWS) if at(pins[f"wl{row}_s"], late)]
         assert len(high) == 1, f"operation {index} raises wordlines {high}"
         row = high[0]
-        assert at(pins["pre_n_s"], start + 5.5) == 1
-        assert at(pins["pre_n_s"], start + 9.5) == 0
-        writing = at(pins["we_s"], start + 5.5)
-        sensing = at(pins["sae_s"], start + 5.5)
+        assert at(pins["pre_n_s"], start + 0.5 * PHASE) == 0
+        assert at(pins["pre_n_s"], late) == 1
+        writing = at(pins["we_s"], late)
+        sensing = at(pins["sae_s"], late)
         assert writing != sensing
         if writing:
-            cells[row] = at(pins["din_s"], start + 5.5)
+            cells[row] = at(pins["din_s"], late)
         else:
             reads.append((start, row, cells[row]))
     return reads
@@ -169,10 +172,10 @@ def test_expected_data_follows_the_cells(lines):
     modelled = modelled_reads(lines)
     measured, _ = deck_reads(lines)
     for (start, row, data), (sample, pair_row, begin, end, expected) in zip(modelled, measured):
-        assert sample == pytest.approx(start + 9.5)
+        assert sample == pytest.approx(start + PERIOD + 0.5 * PHASE)
         assert pair_row == row
-        assert begin <= start + 3.5 and end >= start + 7.6
-        assert end < start + PERIOD
+        assert begin <= start + 2 * PHASE and end >= start + PERIOD + 0.1
+        assert end < start + PERIOD + 2 * PHASE
         assert expected == data
 
 
