@@ -56,9 +56,10 @@ signoff/acacia_latch.toml qcrit --corner C``).
      - 5.96
      - 12.30
      - 15.92
- A strike on q with q low
-drives the gate of N2 above vdd, and N2 at 0.15/0.13 pulled the heavy node to
-the dividing line before N1 could bring q back. N2 was lengthened to
+
+A strike on q with q low drives the gate of N2 above vdd, and N2 at
+0.15/0.13 pulled the heavy node to the dividing line before N1 could bring q
+back. N2 was lengthened to
 0.15/0.30 and A2 to 0.15/0.40, which keeps A2 below N2 for read stability.
 The same bench then gave P1 from 16.8 fC (sf_cold) to 64.5 fC (ff_hot), while
 N2 and P2 stayed between 12.3 fC and 16.5 fC. The read_mismatch deck without
