@@ -10,7 +10,7 @@ CORNER  ?= tt
 GENERATED := spice/acacia_latch.spice benches/array.sp benches/standby.sp \
              benches/read_mismatch.sp
 
-.PHONY: all test typical sim signoff generated-clean clean
+.PHONY: all gds test typical sim signoff crossings generated-clean clean
 
 all: $(GENERATED)
 
@@ -32,6 +32,20 @@ generated-clean: all
 	git diff --exit-code -- $(GENERATED)
 
 # ============================================================================
+# Layout
+# ============================================================================
+
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+gds: build/gds/column.gds
+
+build/gds/column.gds: $(wildcard layout/*.tcl) $(wildcard spice/*.spice)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null
+	test -f $@
+
+# ============================================================================
 # Tests and simulation
 # ============================================================================
 
@@ -48,6 +62,23 @@ sim: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# ============================================================================
+# Crossing corners, outside CI
+# ============================================================================
+
+CROSSINGS        := ss_cold_bcs sf_cold_bcs ff_hot_low_wcs fs_hot_low_wcs
+CROSSING_BENCHES := qcrit access read_mismatch standby
+JOBS             ?= 2
+
+# every block's shortest bench at every crossing, one run folder each
+crossings: all
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	    echo "$$bench $$corner"; done; done | \
+	xargs -P $(JOBS) -L 1 sh -c '$(SIGNOFF) sim crossings/crossings.toml $$0 --corner $$1 \
+	    --samples 0 --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; \
+	    echo "$$0 $$1 exit $$?"'
 
 clean:
 	rm -rf build
