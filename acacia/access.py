@@ -71,9 +71,8 @@ def deck(preamble, vdd, row, data, sense_at, title, flat=False):
         out.append(f"XWD{index} wlin{index} wl{index} vdd vss wordline_driver")
     out.append("")
 
-    out += ["* column, wire loads and output load",
+    out += ["* column and output load",
             f"Xcol {wordlines} pre_n we sae din dout bl blb vdd vss column",
-            f"Xwires {wordlines} bl blb vss column_wires",
             "XFF ffq ffqn vss dout vdd vdd vss sg13g2_dfrbp_1",
             ""]
 

@@ -93,9 +93,8 @@ def deck(bench, site, netlist_copy, charge_fc, window, flat=False):
         lines.append(f"XWLD{row} wlin wl{row} vdd vss wordline_driver")
 
     lines += ["",
-              "* column, wire loads and output load",
+              "* column and output load",
               f"XCOL {wordlines} pre_n we sae din dout bl blb vdd vss column",
-              f"XWIRE {wordlines} bl blb vss column_wires",
               "XFF ffq ffqn vss dout vdd vdd vss sg13g2_dfrbp_1",
               "",
               "* stored pattern"]

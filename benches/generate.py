@@ -4,10 +4,14 @@
 # ----------------------------------------------------------------------------
 
 import pathlib
+import sys
 
 ROWS = 16
 COLUMNS = 16
 HERE = pathlib.Path(__file__).parent
+
+sys.path.insert(0, str(HERE.parent))
+from acacia import nodes  # noqa: E402
 
 # Datasheet pin timing, ns from the start of each operation. Every edge
 # lies on a grid of four equal phases and every interval is a minimum, so
@@ -73,18 +77,24 @@ def wrapped(first, words):
     return lines + [line]
 
 
-def transient(count):
+def transient(count, ceiling=None):
     """Run through count operations and the sample after the last. The step
     is left to the error control at reltol 1e-3, which keeps the bitline
-    splits within a few mV of a 50 ps ceiling at a fraction of the cost."""
+    splits within a few mV of a 50 ps ceiling at a fraction of the cost.
+    ceiling, in ns, caps the step where the error control alone stalls."""
     stop = count * PERIOD + PHASE
-    return [".options reltol=1e-3", f".tran 1n {stop:g}n"]
+    tail = f" 0 {ceiling:g}n" if ceiling else ""
+    return [".options reltol=1e-3", f".tran 1n {stop:g}n{tail}"]
 
 
 def cell_ic(instance, row, column, value, vdd="{vdd}"):
-    cell = f"{instance}.xcol{column}.xc{row}"
+    """Initial state of one cell. The column is drawn, so the macro holds
+    its flat extraction, and signoff renames nets only one level below the
+    deck, never inside the top level that the deck includes. The path is
+    written in the flat form here."""
+    path = nodes.Column(f"{instance}.xcol{column}", flat=True)
     q, qb = (vdd, "0") if value else ("0", vdd)
-    return f".ic v({cell}.q)={q} v({cell}.qb)={qb}"
+    return f".ic v({path.cell(row, 'q')})={q} v({path.cell(row, 'qb')})={qb}"
 
 
 # ============================================================================
@@ -229,6 +239,9 @@ def standby_deck():
     out += title("Analysis")
     out.append("* The operating point of two macros ends in slow gmin stepping, so the")
     out.append("* transient starts from the .ic state instead and settles in a few ns.")
+    # KLU took 15 to 20 Newton iterations a step on the extracted macros in
+    # this static run, against about 3.5 for the sparse solver.
+    out.append(".options sparse")
     out.append(".tran 1n 2u 0 20n uic")
     out.append(".meas tran i_zero avg i(Vzero) from=1u to=2u")
     out.append(".meas tran i_one  avg i(Vone)  from=1u to=2u")

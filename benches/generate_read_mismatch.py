@@ -108,7 +108,6 @@ def deck():
 
     out += title("Column")
     out += wrapped("Xcol", wordlines + "pre_n we sae din dout bl blb vdd vss column".split())
-    out += wrapped("Xwires", wordlines + ["bl", "blb", "vss", "column_wires"])
     out.append("")
     out.append("* checkerboard along the column")
     for row in range(ROWS):
@@ -123,7 +122,9 @@ def deck():
 
     out += title("Analysis")
     out.append(".save v(dout) " + " ".join(f"v(qqb{row})" for row in range(ROWS)))
-    out += transient(len(operations()))
+    # Two of 30 seeds stopped with a step too small at a pin buffer's inner
+    # node when the step was left to the error control, so it is capped.
+    out += transient(len(operations()), ceiling=0.1)
 
     out += title("Measures")
     out.append("* cell pair differences as nodes, because ngspice caps par() at 99 calls")

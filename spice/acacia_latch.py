@@ -68,8 +68,6 @@ def netlist():
         pins = wordlines + ["pre_n", "we", "sae", f"din{column}", f"dout{column}",
                             f"bl{column}", f"blb{column}", "vdd", "vss", "column"]
         out += wrap(pins, f"XCOL{column}")
-        loads = wordlines + [f"bl{column}", f"blb{column}", "vss", "column_wires"]
-        out += wrap(loads, f"XWIRE{column}")
         out.append("")
 
     out += ["* " + "=" * 76, "* Top-level wires", "* " + "=" * 76, ""]

@@ -69,3 +69,14 @@ def test_flat_strike_on_another_row():
 def test_flat_strike_on_a_missing_row_fails():
     with pytest.raises(ngspice.SimulationError, match="no net xc7_qb"):
         strike.struck_netlist(FLAT.read_text(), strike.site_by_name("n2"), row=7)
+
+
+def test_macro_decks_name_flat_cell_nets():
+    benches = pathlib.Path(__file__).parent.parent / "benches"
+    for deck in ("array.sp", "standby.sp"):
+        lines = [line for line in (benches / deck).read_text().splitlines()
+                 if line.startswith(".ic")]
+        assert lines, deck
+        for line in lines:
+            assert ".xc" in line and "_q" in line, line
+            assert ".q)" not in line and ".qb)" not in line, line

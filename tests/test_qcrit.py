@@ -231,7 +231,7 @@ def test_deck_holds_macro_in_standby(tmp_path):
     for pin in ("pre_n", "we", "sae", "din"):
         assert re.search(rf"^XB\w+ +{pin} +low vdd vss sg13g2_buf_1", deck, re.M)
     assert "XFF ffq ffqn vss dout vdd vdd vss sg13g2_dfrbp_1" in deck
-    assert re.search(r"^XWIRE wl0 .* wl15 bl blb vss column_wires", deck, re.M)
+    assert "column_wires" not in deck
     assert ngspice.measure_names(deck) == ["q_before", "qb_before", "q_end", "qb_end"]
 
 

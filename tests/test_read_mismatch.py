@@ -198,5 +198,5 @@ def test_pair_nodes_probe_each_cell(lines):
 def test_cells_come_from_signoff_not_from_spice_files(lines):
     assert not any(line.lower().startswith(".include") for line in lines)
     names = [line.split()[-1] for line in lines if line.startswith("X")]
-    assert names.count("column") == 1 and names.count("column_wires") == 1
+    assert names.count("column") == 1 and "column_wires" not in names
     assert names.count("wordline_driver") == ROWS
