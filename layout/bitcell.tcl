@@ -2,10 +2,11 @@
 # bitcell.tcl    asymmetric 6T cell under its MIM capacitor
 # ----------------------------------------------------------------------------
 
-# The lower edge carries vss and the substrate tie, the upper edge vdd and
-# the well tie, both shared with the mirrored neighbour. The storage cap's
-# Metal5 plate sets the height, and its TopMetal1 plate fills the cell so
-# that the plates of a column abut into one sheet.
+# The lower edge carries vss, the substrate tie and the bitline contacts of
+# the access devices, the upper edge vdd and the well tie, all shared with
+# the mirrored neighbour. The storage cap's Metal5 plate sets the height,
+# and its TopMetal1 plate fills the cell so that the plates of a column abut
+# into one sheet.
 proc bitcell_draw {spice} {
     set devices [spice_devices [file join $spice bitcell.spice] bitcell]
     foreach name {XN1 XP1 XA1 XN2 XP2 XA2 XC2} {
@@ -46,9 +47,16 @@ proc bitcell_draw {spice} {
     # Devices
     # ======================================================================
 
-    # access devices, channel along the bitline
-    set a1 [draw::mos XA1 sg13_lv_nmos $w(XA1) $l(XA1) $bl_x $wl_y 90]
-    set a2 [draw::mos XA2 sg13_lv_nmos $w(XA2) $l(XA2) $blb_x $wl_y 90]
+    # Access devices, channel along the bitline. The contact offset is known
+    # only once a device is drawn, so each is drawn on the edge and then
+    # raised by it, which puts its bitline contact on the edge.
+    set a1 [draw::mos XA1 sg13_lv_nmos $w(XA1) $l(XA1) $bl_x 0 90]
+    set a2 [draw::mos XA2 sg13_lv_nmos $w(XA2) $l(XA2) $blb_x 0 90]
+    foreach {name offset} [list XA1 $a1 XA2 $a2] {
+        select cell $name
+        move n [draw::um $offset]
+        select clear
+    }
 
     # inverters, drains on the outer side
     set n1 [draw::mos XN1 sg13_lv_nmos $w(XN1) $l(XN1) $inv1_x $n_y]
@@ -95,16 +103,19 @@ proc bitcell_draw {spice} {
 
     draw::rect metal2 [expr {$bl_x - 0.15}] 0 [expr {$bl_x + 0.15}] $height
     draw::rect metal2 [expr {$blb_x - 0.15}] 0 [expr {$blb_x + 0.15}] $height
-    set y [expr {$wl_y - $a1}]
-    draw::pad metal1 $bl_x $y 0.26 0.36
-    draw::pad via1 $bl_x $y 0.20
-    set y [expr {$wl_y - $a2}]
-    draw::pad metal1 $blb_x $y 0.26 0.36
-    draw::pad via1 $blb_x $y 0.20
+    foreach x [list $bl_x $blb_x] {
+        draw::pad metal1 $x 0 0.26 0.36
+        draw::pad via1 $x 0 0.20
+    }
 
-    # poly between the access gates, as long as the shorter gate
-    set gate [expr {min($l(XA1), $l(XA2)) / 2.0}]
-    draw::rect poly $bl_x [expr {$wl_y - $gate}] $blb_x [expr {$wl_y + $gate}]
+    # Both access gates begin at the same distance from the edge, so the
+    # poly between them follows their lower ends, as wide as the shorter gate.
+    set gate_y [expr {$a1 - $l(XA1) / 2.0}]
+    set gate_top [expr {$gate_y + min($l(XA1), $l(XA2))}]
+    draw::rect poly $bl_x $gate_y $blb_x $gate_top
+
+    # wordline contact under the strap
+    draw::rect poly [expr {$mid_x - 0.075}] $gate_y [expr {$mid_x + 0.075}] $wl_y
     draw::polycontact $mid_x $wl_y
     draw::stack $mid_x $wl_y 1 3
     draw::rect metal3 0 [expr {$wl_y - 0.15}] $width [expr {$wl_y + 0.15}]
@@ -129,7 +140,7 @@ proc bitcell_draw {spice} {
     # node q: A1, N1 and P1 drains, gate of the second inverter
     set x0 [expr {min($inv1_x - $n1, $inv1_x - $p1) - 0.13}]
     set x1 [expr {max($inv1_x - $n1, $inv1_x - $p1) + 0.13}]
-    set y [expr {$wl_y + $a1}]
+    set y [expr {2 * $a1}]
     draw::rect metal1 [expr {$bl_x - 0.13}] [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
     draw::rect metal1 $x0 [expr {$y - 0.13}] $x1 [expr {$p_y + 0.08}]
     draw::rect metal1 $x0 [expr {$q_y - 0.13}] $q_gate_x [expr {$q_y + 0.13}]
@@ -140,7 +151,7 @@ proc bitcell_draw {spice} {
     # node qb: A2, N2 and P2 drains, gate of the first inverter, cap plate
     set x0 [expr {min($inv2_x + $n2, $inv2_x + $p2) - 0.13}]
     set x1 [expr {max($inv2_x + $n2, $inv2_x + $p2) + 0.13}]
-    set y [expr {$wl_y + $a2}]
+    set y [expr {2 * $a2}]
     draw::rect metal1 $x0 [expr {$y - 0.13}] [expr {$blb_x + 0.13}] [expr {$y + 0.13}]
     draw::rect metal1 $x0 [expr {$y - 0.13}] $x1 [expr {$p_y + 0.08}]
     draw::rect metal1 $qb_gate_x [expr {$qb_y - 0.13}] $x1 [expr {$qb_y + 0.13}]
