@@ -29,8 +29,9 @@ whose part is not built yet is marked open, and its part is on
      - sae timed from the column's split while the wl_en pin still has to
        pass the decoder and a driver sized for 16 gates
      - breaks function
-     - tWS is one datasheet value (1.5 ns from wl_en) at every corner, and
-       the wordline driver is sized for 32 access gates and 74 um of wire
+     - tWS is one datasheet value (one 1.25 ns phase from wl_en) at every
+       corner, and the wordline driver is sized for 32 access gates and
+       74 um of wire
      - array bench, ``split_min_mv`` at every corner
    * - 2
      - P1 strike on the light node near 10 fC in a symmetric cell, because
@@ -43,8 +44,10 @@ whose part is not built yet is marked open, and its part is on
    * - 3
      - cell pitch set by MIM.c rather than MIM.b
      - breaks the area budget
-     - to be taken in the drawn column
-     - open: the column is not drawn yet
+     - the drawn pitch is 5.04 um by 4.60 um (23.2 um2), set by the
+       cap_cmim's Metal5 plate (MIM.c) and the 0.24 um space between plates
+     - closed: ``signoff run signoff/column.toml`` (DRC clean, LVS matched),
+       areas in the README
    * - 4
      - heavy-node charge taken with the light node held still, while q
        follows qb within about 5 ps
@@ -55,15 +58,19 @@ whose part is not built yet is marked open, and its part is on
    * - 5
      - array deck stepping at tstep makes CI too long
      - breaks the CI budget
-     - ``.tran 50p 640n 0 50p`` (tmax 50 ps), cells set by .ic
-     - array run time at tt and ss_cold, recorded in the README
+     - pin timing on a grid of four 1.25 ns phases, reltol 1e-3 with the
+       step left to the error control, cells set by .ic
+     - array run time at every corner, recorded in the README and in
+       ``doc/failures.rst``, section 5
    * - 6
      - planted circuit faults stop meaning anything once the column is drawn
      - breaks the faults check
      - sizes of the drawn column read from the subcircuits, a wiring slip
        for the sense amplifier, a wrong read counted as the full window
-     - open: faults are not planted yet; the access bench already counts a
-       wrong read as the window length
+     - closed: the cap_cmim quarter-area patch (qcrit_n2), the
+       sense-amplifier wiring slip (access_time) and the layout slip (column
+       LVS) are ``[[fault]]`` entries that rebuild the GDS with ``make gds``
+       and are caught in CI
    * - 7
      - predictor reads C1 from extracted capacitors only
      - breaks predictor_heavy
@@ -81,8 +88,9 @@ whose part is not built yet is marked open, and its part is on
      - netlists are chosen by cell name, and wire loads inside the column
        would fail LVS
      - rows on the wrong netlist
-     - every block is a listed leaf, wire loads live in ``column_wires``, the
-       top netlist holds only the top level
+     - every block is a listed leaf and the top netlist holds only the top
+       level; the drawn column's extraction carries the bitline and wordline
+       wires, so the estimated loads (``column_wires``) are retired
      - README results table names the netlist of every figure
    * - 10
      - standby leaves out the self-test logic, which stays powered
@@ -126,3 +134,52 @@ with what was done about it.
      - a make target will run March C- through d_cosim and Verilator on the
        transistor array at tt with kit buffers on the pins, and record its
        result; listed on ``signoff/pending``
+
+3. Findings of the column review
+================================
+
+The drawn column and the faster benches were reviewed before they were
+built. The table below keeps one row for each finding and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Status
+     - Covered by
+   * - 11
+     - the extracted column is flat, so the strike writer and the .ic lines
+       of the command benches found no bitcell instance and no cell nets
+     - closed
+     - ``acacia/nodes.py`` writes every node path in the schematic or flat
+       form, the strike source goes into the flat column's body, with tests
+       on ``tests/cases/column_flat.spice``; the qcrit and access rows run on
+       the extracted column in CI
+   * - 12
+     - the self-test's clock places edges only on its own grid, and the old
+       pin timing lay on no four-phase grid
+     - carried
+     - the pin timing is now written as minimums on four phases of 1.25 ns
+       and the array bench proves it at every corner; the self-test and the
+       model's timing checks are not built yet and stay on
+       ``signoff/pending``
+   * - 13
+     - the pin multiplexer of the self-test acts in normal use but is not in
+       the array deck
+     - carried
+     - the multiplexer is not built yet and stays on ``signoff/pending``
+   * - 14
+     - faults ran against the built, unpatched views
+     - closed
+     - every fault that touches ``spice/`` or ``layout/`` names ``make gds``
+       as its build, so the copy's column is drawn and extracted again; the
+       faults check in CI
+   * - 15
+     - the critical-charge search cost about 7 CPU-minutes a corner
+     - closed
+     - the search brackets from a first estimate, and the bench's CPU time
+       is in ``doc/failures.rst``, section 5; CI's wall and CPU time are
+       measured on a clean clone
+

@@ -59,8 +59,7 @@ signoff/acacia_latch.toml qcrit --corner C``).
 
 A strike on q with q low drives the gate of N2 above vdd, and N2 at
 0.15/0.13 pulled the heavy node to the dividing line before N1 could bring q
-back. N2 was lengthened to
-0.15/0.30 and A2 to 0.15/0.40, which keeps A2 below N2 for read stability.
+back. N2 was lengthened to 0.15/0.30 and A2 to 0.15/0.40, which keeps A2 below N2 for read stability.
 The same bench then gave P1 from 16.8 fC (sf_cold) to 64.5 fC (ff_hot), while
 N2 and P2 stayed between 12.3 fC and 16.5 fC. The read_mismatch deck without
 mismatch gave no read error and a least abs(q - qb) of 899 mV (fs_hot) to
@@ -76,3 +75,89 @@ took 184 s against 244 s for the sparse solver, so ``klu`` was added to the
 simulator options of the sign-off configuration. In the following CI run the
 array deck took 21 to 25 minutes a corner, with the five corners side by side
 on 8 cores, and the whole of CI took 25 minutes.
+
+5. CI time over its budget
+==========================
+
+CI spent about 200 CPU-minutes, most of it in the array deck (1381 s to
+1544 s a corner), the qcrit bench (about 7 CPU-minutes a corner) and 30
+read_mismatch seeds of 66 s each. Three changes brought it down without
+dropping an operation, corner, seed or check.
+
+The pin timing moved to four phases of 1.25 ns (tCYC 5 ns instead of 10 ns),
+because the bitline is fully split long before sae (1037 mV at tt), so the
+array and read_mismatch decks simulate half the time. Both decks now run at
+reltol 1e-3 with the step left to the error control instead of a 50 ps
+ceiling. The qcrit search now brackets from a first estimate of each site,
+C2 min(VM, vdd - VM) for the heavy node, and spends one strike on a site that
+holds at 100 fC, instead of bisecting down from 100 fC at the same 0.1 fC
+resolution.
+
+The table gives each ratio at tt on the schematic column, from
+``signoff sim signoff/acacia_latch.toml BENCH --corner tt`` before and after
+the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+     - Ratio
+   * - array (analysis time)
+     - 1381 s to 1544 s
+     - 545 s
+     - 2.5 to 2.8
+   * - qcrit (strikes, four sites)
+     - 34
+     - 31
+     - 1.1
+   * - qcrit (CPU time)
+     - 220 s
+     - 86.6 s
+     - 2.5
+
+The strike count fell less than the CPU time, because each strike also got
+cheaper in the same change: the largest step outside the strike went from
+10 ps to 100 ps, the span of fine steps around the strike from 200 ps to
+60 ps (its rise and four fall time constants), and the sixteen wordline
+inputs, all held low, now share one buffer. The two parts of the gain were
+not measured apart.
+
+6. Sense amplifier supplies open in the drawn column
+=====================================================
+
+The first LVS of the whole column found 16 pMOS bodies and 12 pMOS
+sources on well nets of their own instead of vdd. The sense amplifier
+draws six vdd and five vss Metal3 straps, one for each band of devices,
+and joins them only through the column's Metal4 rails, but the column top
+dropped its via3 taps on one strap of each supply, taken from the block's
+pins. The sense amplifier now lists every supply strap, and the column
+taps each one. The column then matched (``signoff run signoff/column.toml
+--only drc,lvs``).
+
+7. Macro decks on the extracted column
+======================================
+
+Three decks failed once the column's layout key put the flat extraction
+into every bench.
+
+The array and standby decks set their cells with ``.ic`` lines such as
+``v(xmac.xcol0.xc0.q)``, which ngspice refused with a syntax error.
+signoff renames such paths for a listed cell that a deck instantiates
+itself, but these decks reach the column through the macro's own netlist.
+``benches/generate.py`` now writes the flat form (``xmac.xcol0.xc0_q``)
+through ``acacia/nodes.py``.
+
+The standby deck then ran for more than 12 minutes at tt without
+finishing, against 30 s on the schematic. A 10 ns slice of it with one
+macro took 1419 Newton iterations for 95 time points with KLU and 253 for 73
+with the sparse solver, so the deck now selects ``.options sparse``. The
+whole deck then took 105 s at tt. The array deck is faster with KLU
+(122 s against 211 s for its first 40 ns), so it keeps it.
+
+The read_mismatch deck stopped with a time step too small at the inner
+node of the pre_n pin buffer in 2 of 30 seeds (8 and 10), with the step left
+to the error control at reltol 1e-3. A 0.1 ns ceiling on the step mended
+both, and all 30 seeds then ran with no read error and a least split of
+987 mV at tt, in 1293 CPU-seconds.

@@ -35,10 +35,33 @@ The blocks are hand-written SPICE subcircuits, one a file in `spice/`.
 | write_driver | `spice/write_driver.spice` | cross-coupled NMOS bitline driver |
 | sense_amp | `spice/sense_amp.spice` | latch sense amplifier, output latch that changes only while sae is high |
 | column | `spice/column.spice` | 16 cells with precharge, write driver and sense amplifier |
-| column_wires | `spice/column_wires.spice` | estimated bitline and wordline wire loads |
 | row_decoder | `spice/row_decoder.spice` | NAND predecode and NOR2 final stage |
 | wordline_driver | `spice/wordline_driver.spice` | two-stage driver for 32 access gates and 74 um of wire |
 | acacia_latch | `spice/acacia_latch.spice` | top level, typed out by `spice/acacia_latch.py` |
+
+The column is drawn by Magic Tcl scripts in `layout/`, one a block, from the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim). Every device size is read from the block's subcircuit by `layout/sizes.tcl`, so a size changed in `spice/` reaches the layout. `make gds` writes `build/gds/column.gds`, which is not committed.
+
+| Script | Contents |
+|---|---|
+| `layout/bitcell.tcl` | the cell under its cap_cmim, drawn once and placed 16 times, mirrored in pairs that share their supply edges and ties |
+| `layout/precharge.tcl` | precharge and equaliser, symmetric about the column's centre |
+| `layout/write_driver.tcl` | bitline pull-downs in two-finger strips, cross-coupled pair and its foot |
+| `layout/sense_amp.tcl` | sense amplifier with its latch and isolation pairs drawn for matching |
+| `layout/column.tcl` | the column top: blocks stacked, bitline bridges, Metal4 supply rails, the common TopMetal1 plate tied to vss, ports |
+| `layout/draw.tcl`, `layout/sizes.tcl` | paint and device helpers, sizes from the subcircuits |
+
+Every bench that holds the column simulates its flat extraction (capacitance only), which carries the bitline and wordline wires, so the estimated wire loads of the schematic column are retired. The drawn sizes below come from `make gds` and `signoff run signoff/column.toml --only drc,lvs` (DRC clean, LVS matched).
+
+| Item | Drawn |
+|---|---|
+| column | 5.04 um x 118.59 um, 597.7 um2 |
+| cell pitch | 5.04 um x 4.60 um, 23.2 um2 |
+| cap_cmim | 3.60 um x 3.16 um, 11.4 um2, 17.6 fF at typical (ngspice AC run of the kit's model) |
+| sense amplifier | 5.04 um x 30.74 um |
+| write driver | 5.04 um x 6.95 um |
+| precharge | 5.04 um x 4.20 um |
+
+The pitch is set by the cap_cmim's Metal5 plate (the MIM with 0.6 um on each side, rule MIM.c) and the 0.24 um space between the plates of neighbouring cells. The cap's top plate goes to vss through TopVia1 and a TopMetal1 plate common to the column, and its bottom plate is a Metal5 island on qb. The sense amplifier's latch NMOS pair is split into half-width devices on two rows in a crossed common-centroid pattern with dummies at both ends of both rows, while its latch PMOS pair (with end dummies) and its isolation pair (sharing one centre dummy) are mirror-symmetric about the column's centre line.
 
 ## 2. Pins and timing
 
@@ -55,16 +78,17 @@ The pins are listed below. Every pin is active high except pre_n, and standby is
 | dout0..dout15 | out | read data, held while sae is low |
 | vdd, vss | supply | 1.08 V to 1.32 V |
 
-Every bench uses the following pin timing at every corner, counted from the start of a 10 ns operation.
+The pin timing is written as minimums on a grid of four equal phases of 1.25 ns, so a 5 ns cycle (tCYC). A controller may stretch any phase, or run at a whole multiple of the grid, and every interval stays at or above its minimum. Every bench uses exactly the minimums below at every corner, counted from the start of an operation, which begins with pre_n low.
 
-| Event | Time |
-|---|---|
-| pre_n, address, din and we rise | 3.0 ns |
-| wl_en rises (address setup 0.5 ns) | 3.5 ns |
-| sae rises in a read (tWS 1.5 ns) | 5.0 ns |
-| wl_en falls (tWP 4 ns) | 7.5 ns |
-| pre_n, we and sae fall | 8.0 ns |
-| dout sampled | 9.5 ns |
+| Interval | Minimum | Phases | Edges in the benches |
+|---|---|---|---|
+| tPRE, precharge (pre_n low) before pre_n, address, din and we rise | 1.25 ns | 1 | 0 to 1.25 ns |
+| tAS, address, din and we setup to wl_en rising | 1.25 ns | 1 | 1.25 to 2.5 ns |
+| tWS, wl_en rising to sae rising in a read | 1.25 ns | 1 | 2.5 to 3.75 ns |
+| tWP, wl_en high | 2.5 ns | 2 | 2.5 to 5.0 ns |
+| tCYC, one operation | 5.0 ns | 4 | wl_en, pre_n, we and sae fall at 5.0 ns |
+
+dout holds the value read while sae is low, and the benches sample it at 5.625 ns, in the next operation's precharge.
 
 ## 3. Results
 
