@@ -113,9 +113,10 @@ def deck(bench, site, netlist_copy, charge_fc, window, flat=False):
         lines.append("+ " + " ".join(f"{time:.6e} 0" for time in times[first:first + 10]))
     lines += ["+ )", "Rguide guide 0 1meg",
               "",
-              "* strike and decision",
+              "* strike and decision, one step past the decision time so that",
+              "* the final measures lie inside the run",
               f".save {struck_q} {struck_qb}",
-              f".tran {STEP:g} {stop:g}",
+              f".tran {STEP:g} {stop + STEP:g}",
               f".meas tran q_before  find {struck_q}  at={SETTLE - 10e-12:g}",
               f".meas tran qb_before find {struck_qb} at={SETTLE - 10e-12:g}",
               f".meas tran q_end     find {struck_q}  at={stop:g}",

@@ -9,12 +9,14 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Top-level wire loads at about 0.2 fF/um. Control lines cross all 16
-# columns (74 um) and reach their pins; address and wl_en stay at the decoder.
+# Top-level wire loads at about 0.2 fF/um. The control lines run 25 um from
+# their pins to their drivers, and the drawn columns carry the rest of each
+# line across the array; address and wl_en stay at the decoder.
+CONTROLS = ("pre_n", "we", "sae")
 WIRES = (
-    ("pre_n", "20f", "74 um across the columns and 25 um to the pin"),
-    ("we",    "20f", "74 um across the columns and 25 um to the pin"),
-    ("sae",   "20f", "74 um across the columns and 25 um to the pin"),
+    ("pre_n", "5f",  "25 um from the pin to its driver"),
+    ("we",    "5f",  "25 um from the pin to its driver"),
+    ("sae",   "5f",  "25 um from the pin to its driver"),
     ("wl_en", "4f",  "20 um to the decoder"),
     ("a0",    "4f",  "20 um to the decoder"),
     ("a1",    "4f",  "20 um to the decoder"),
@@ -63,9 +65,14 @@ def netlist():
     for row in range(ROWS):
         out.append(f"XWLD{row:<2} wlp{row:<2} wl{row:<2} vdd vss wordline_driver")
 
+    out += ["", "* " + "=" * 76, "* Control drivers", "* " + "=" * 76, ""]
+    for name in CONTROLS:
+        out.append(f"XD_{name:<5} {name:<5} {name}_col vdd vss control_driver")
+
     out += ["", "* " + "=" * 76, "* Columns", "* " + "=" * 76, ""]
+    controls = [f"{name}_col" for name in CONTROLS]
     for column in range(COLUMNS):
-        pins = wordlines + ["pre_n", "we", "sae", f"din{column}", f"dout{column}",
+        pins = wordlines + controls + [f"din{column}", f"dout{column}",
                             f"bl{column}", f"blb{column}", "vdd", "vss", "column"]
         out += wrap(pins, f"XCOL{column}")
         out.append("")

@@ -17,7 +17,7 @@ One word is one row, so there is no column multiplexer. Every column has its own
                                                                         v
    pre_n  we  sae            +-----------+-----------+-- ... --+-----------+
      |    |    |             | column 0  | column 1  |         | column 15 |
-     +----+----+-----------> | 16 cells  | 16 cells  |         | 16 cells  |
+   3 x control_driver -----> | 16 cells  | 16 cells  |         | 16 cells  |
                              | precharge | precharge |         | precharge |
    din0..din15 ------------> | write drv | write drv |         | write drv |
                              | sense amp | sense amp |         | sense amp |
@@ -37,6 +37,7 @@ The blocks are hand-written SPICE subcircuits, one a file in `spice/`.
 | column | `spice/column.spice` | 16 cells with precharge, write driver and sense amplifier |
 | row_decoder | `spice/row_decoder.spice` | NAND predecode and NOR2 final stage |
 | wordline_driver | `spice/wordline_driver.spice` | two-stage driver for 32 access gates and 74 um of wire |
+| control_driver | `spice/control_driver.spice` | two-stage driver of pre_n, we or sae across the 16 columns |
 | acacia_latch | `spice/acacia_latch.spice` | top level, typed out by `spice/acacia_latch.py` |
 
 The column is drawn by Magic Tcl scripts in `layout/`, one a block, from the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim). Every device size is read from the block's subcircuit by `layout/sizes.tcl`, so a size changed in `spice/` reaches the layout. `make gds` writes `build/gds/column.gds`, which is not committed.
@@ -129,18 +130,19 @@ The tests of the project's own measurements run with:
 make test
 ```
 
-`make signoff` runs the whole sign-off, `make sim BENCH=qcrit CORNER=ff_hot` runs one bench at one corner, and `.ci/run` is what CI runs on a clean clone.
+`make gds` draws the column into `build/gds/column.gds`, `make signoff` runs the whole sign-off of the macro, `make sim BENCH=qcrit CORNER=ff_hot` runs one bench at one corner, `make crossings` runs the block benches at the crossing corners of `doc/crossings.rst`, and `.ci/run` is what CI runs on a clean clone. `python3 -m acacia.layout_rules build/gds/column.gds column` prints the margins of two of the kit's rules on the drawn column (the substrate-tie distance LU.b and the space beside wide lines), which CI prints too. The kit's DRC deck, run by signoff, stays the gate for those rules.
 
 ## 5. Tools
 
 | Tool | Use |
 |---|---|
 | ngspice 45 | every simulation, one thread a run |
-| IHP SG13G2 PDK at `$PDK_ROOT/ihp-sg13g2` | sg13_lv devices, cap_cmim, standard cells for pin drivers and loads |
-| `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
-| Python 3.11 with numpy, scipy, pytest and matplotlib | bench scripts, measurements and their tests |
-| GNU make | netlists, decks, tests and sign-off |
+| IHP SG13G2 PDK at `$PDK_ROOT/ihp-sg13g2` | sg13_lv devices, cap_cmim, standard cells for pin drivers and loads, device generators and DRC deck |
+| Magic | draws the column from `layout/` and extracts it (through signoff) |
+| `signoff` | the project's sign-off, with KLayout DRC, netgen LVS and Magic extraction; its last line is the verdict, and only SIGNOFF PASS is signed off |
+| Python 3.11 with numpy, scipy, pytest, matplotlib and klayout | bench scripts, measurements, the layout rule script, the layout picture and their tests |
+| GNU make | netlists, decks, the GDS, tests and sign-off |
 
 ## 6. Documents
 
-`doc/design_review.rst` holds the review findings and what covers each, and `doc/failures.rst` the failures met in design with their causes and fixes. What is not built or not met yet is listed in `signoff/pending`, which CI prints.
+`doc/design_review.rst` holds the review findings and what covers each, `doc/failures.rst` the failures met in design with their causes and fixes, and `doc/crossings.rst` the block benches at the crossing corners. `doc/plots/column_layout.png` is a picture of the drawn column, made from the built GDS by `doc/plots/layout.py`. What is not built or not met yet is listed in `signoff/pending`, which CI prints.
