@@ -161,3 +161,19 @@ node of the pre_n pin buffer in 2 of 30 seeds (8 and 10), with the step left
 to the error control at reltol 1e-3. A 0.1 ns ceiling on the step mended
 both, and all 30 seeds then ran with no read error and a least split of
 987 mV at tt, in 1293 CPU-seconds.
+
+8. Sense enable too slow on the extracted columns
+=================================================
+
+The first CI run on the extracted column read 256 wrong bits at ss_cold,
+sf_cold and fs_hot. The sae pin's kit buffer drove the sense-amplifier
+inputs of all 16 columns straight, about 17 fF a column in the extraction
+(about 270 fF with the strap), where the schematic column had carried a
+20 fF wire load alone; sae reached 0.39 V by the end of its phase at ss_cold,
+so no column latched. pre_n and we share the same layout of one kit buffer
+against 16 columns. Each of the three lines now goes through a
+``control_driver`` (a two-stage buffer, 4 um pMOS out) at the columns, and
+the macro keeps only the 25 um from each pin to its driver as a wire load,
+since the extraction carries the straps across the columns. The array deck
+then read no wrong bit at any of the five corners in the CI run of
+031a587, with a least split of 233 mV at the sae pin (ss_cold).

@@ -93,28 +93,33 @@ dout holds the value read while sae is low, and the benches sample it at 5.625 n
 
 ## 3. Results
 
-Every figure below comes from one CI run: `.ci/run` on a clean clone of commit e2f063b on 2026-12-25, which ran `signoff run signoff/acacia_latch.toml` at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot). Every figure is simulated on schematics. No block is drawn yet, so none comes from an extracted layout, and no figure comes from a model. The signoff verdict of that run was SIGNOFF OPEN, because the rows of the parts not yet built are open.
+Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 031a587 on 2026-12-25, which ran `signoff run signoff/acacia_latch.toml` at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and `signoff run signoff/column.toml`. The column in every figure is its Magic extraction (capacitance only) from `build/gds/column.gds`. The row decoder, the wordline and control drivers and the kit's pin buffers are simulated from their schematics. No figure comes from a model yet. The verdicts were SIGNOFF OPEN for acacia_latch, because the rows of the parts not yet built are open, and SIGNOFF PASS for column.
 
 | Row | Limit | tt | Worst corner | Netlist |
 |---|---|---|---|---|
-| function (bit errors, checkerboard and inverse) | 0 bits | 0 | 0 at every corner | whole macro |
-| least bitline split at sae (printed, not a row) | | 1037 mV | 782 mV (ss_cold) | whole macro |
-| qcrit_n1 | at least 8 fC | 100 fC (no flip) | 100 fC at every corner | column |
-| qcrit_p1 | at least 8 fC | 39.8 fC | 16.8 fC (sf_cold) | column |
-| qcrit_n2 | at least 8 fC | 14.1 fC | 12.3 fC (sf_cold) | column |
-| qcrit_p2 | at least 8 fC | 15.7 fC | 13.8 fC (fs_hot) | column |
-| qcrit_n2_typical (stretch) | at least 12 fC at tt | 14.1 fC | | column |
-| qcrit_p2_typical (stretch) | at least 12 fC at tt | 15.7 fC | | column |
-| standby_typical | at most 200 nA at tt | 27.0 nA (q = 1; 19.1 nA with q = 0) | | whole macro |
-| standby_fast_hot | at most 2500 nA at ff_hot | | 1196 nA (q = 1; 1005 nA with q = 0) | whole macro |
-| access_time | at most 5 ns | 0.378 ns | 0.648 ns (ss_cold) | column |
-| read_margin (30 seeds at tt) | at least 200 mV | 990 mV (worst seed) | | column |
-| read_errors (30 seeds at tt) | 0 bits | 0 | | column |
+| function (bit errors, checkerboard and inverse) | 0 bits | 0 | 0 at every corner | whole macro, extracted columns |
+| least bitline split at the sae pin (printed, not a row) | | 575 mV | 233 mV (ss_cold) | whole macro, extracted columns |
+| qcrit_n1 | at least 8 fC | 100 fC (no flip) | 100 fC at every corner | extracted column |
+| qcrit_p1 | at least 8 fC | 56.6 fC | 20.1 fC (sf_cold) | extracted column |
+| qcrit_n2 | at least 8 fC | 17.8 fC | 15.7 fC (sf_cold) | extracted column |
+| qcrit_p2 | at least 8 fC | 19.9 fC | 17.6 fC (fs_hot) | extracted column |
+| qcrit_n2_typical (stretch) | at least 12 fC at tt | 17.8 fC | | extracted column |
+| qcrit_p2_typical (stretch) | at least 12 fC at tt | 19.9 fC | | extracted column |
+| standby_typical | at most 200 nA at tt | 27.3 nA (q = 1; 19.4 nA with q = 0) | | whole macro, extracted columns |
+| standby_fast_hot | at most 2500 nA at ff_hot | | 1230 nA (q = 1; 1039 nA with q = 0) | whole macro, extracted columns |
+| access_time | at most 5 ns | 0.583 ns | 1.076 ns (ss_cold) | extracted column |
+| access_column (column.toml) | at most 5 ns at tt, ss_cold, ff_hot | 0.583 ns | 1.076 ns (ss_cold) | extracted column |
+| read_margin (30 seeds at tt) | at least 200 mV | 987 mV (worst seed, 8) | | extracted column |
+| read_errors (30 seeds at tt) | 0 bits | 0 | | extracted column |
 | model_access | at most 15 % | not built | | model |
 | predictor_heavy, predictor_light (stretch) | 20 %, 0 sites | not built | | model |
 | bist_bench, bist_reset, bist flow rows | | not built | | logic |
 
-"Whole macro" is `spice/acacia_latch.spice` with every block's schematic, and "column" is the column schematic with `column_wires` and a `wordline_driver`. The critical charge is found on row 0 of the column in standby. The array deck took 21 to 25 minutes a corner in that run (ngspice with KLU, five corners side by side on 8 cores), and the whole of `.ci/run` took 25 minutes.
+The critical charge is found on row 0 of the column in standby, with the wordline driver's schematic on its wordline. The column's access bench drives row 0 and row 15 through a wordline driver. signoff's own table (`build/signoff/acacia_latch/spec/table.md`) labels every row of the macro's configuration "met on the schematic", although the column netlist that it simulated (`build/signoff/acacia_latch/netlists/column.spice`) is the Magic extraction. The column's own configuration labels its row "layout".
+
+Both planted circuit faults were caught in that run. The quarter-area capacitor's copy extracted its cap_cmim as 1.58 um x 1.80 um and gave qcrit_n2 of 6.96 fC at sf_cold (four corners below 8 fC), and the sense-amplifier wiring slip read wrong data, so access_time counted the full 10 ns window at every corner. The layout slip failed the column's LVS. The faults phase took 136 s.
+
+The array deck took 596 to 655 s of analysis a corner (ngspice with KLU, one thread a run, the corners side by side on 8 cores), against 1381 to 1544 s for the schematic deck at a 10 ns cycle. The whole of `.ci/run` took 863 s wall and 5834 s user plus 37 s system time (98 CPU-minutes), measured with `/usr/bin/time` on the clean clone.
 
 ## 4. Use
 
