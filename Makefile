@@ -10,7 +10,7 @@ CORNER  ?= tt
 GENERATED := spice/acacia_latch.spice benches/array.sp benches/standby.sp \
              benches/read_mismatch.sp
 
-.PHONY: all gds test typical sim signoff crossings generated-clean clean
+.PHONY: all gds test typical sim signoff crossings qcrit-nocap generated-clean clean
 
 all: $(GENERATED)
 
@@ -79,6 +79,33 @@ crossings: all
 	xargs -P $(JOBS) -L 1 sh -c '$(SIGNOFF) sim crossings/crossings.toml $$0 --corner $$1 \
 	    --samples 0 --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; \
 	    echo "$$0 $$1 exit $$?"'
+
+# ============================================================================
+# Critical charge without the storage capacitor, outside CI
+# ============================================================================
+
+# The same cell with its cap_cmim removed, on the schematic column, for the
+# datasheet's comparison. The copy lives in build/nocap, and its search
+# starts from 1 fC, about the devices' own capacitance times vdd/2.
+# signoff sim exits 1 there because the cell misses its rows without the
+# capacitor, so each corner prints its exit code and the loop goes on.
+NOCAP   := build/nocap
+CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+
+qcrit-nocap: all
+	rm -rf $(NOCAP) && mkdir -p $(NOCAP)
+	git ls-files -z | xargs -0 cp --parents -t $(NOCAP)
+	grep -q '^XC2 .* cap_cmim ' $(NOCAP)/spice/bitcell.spice
+	sed -i '/^XC2 .* cap_cmim /d' $(NOCAP)/spice/bitcell.spice
+	! grep -q cap_cmim $(NOCAP)/spice/bitcell.spice
+	sed -i 's|benches/qcrit.py"|benches/qcrit.py --estimate 1"|' $(NOCAP)/$(CONFIG)
+	grep -q 'qcrit.py --estimate 1"' $(NOCAP)/$(CONFIG)
+	$(MAKE) -C $(NOCAP) all
+	mkdir -p $(NOCAP)/build
+	for corner in $(CORNERS); do echo $$corner; done | \
+	xargs -P $(JOBS) -I CORNER sh -c 'cd $(NOCAP) && $(SIGNOFF) sim $(CONFIG) qcrit \
+	    --corner CORNER --schematic --out build/qcrit-CORNER > build/qcrit-CORNER.log 2>&1; \
+	    echo "qcrit CORNER exit $$?"'
 
 clean:
 	rm -rf build

@@ -251,14 +251,16 @@ def strike_flips(bench, site, folder, netlist_copy, charge_fc, index, log=None, 
     raise Undecided(f"{folder}: {charge_fc:.4f} fC at site {site.name}: {last_error}")
 
 
-def search_site(bench, site, folder, log=None, stop=None):
+def search_site(bench, site, folder, log=None, stop=None, estimate=None):
     """Critical charge of site in fC. A light-node site is struck at the
-    upper charge first, since it often holds there and needs no search."""
+    upper charge first, since it often holds there and needs no search.
+    estimate, in fC, replaces the one from the cap_cmim for a cell without it."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = pathlib.Path(bench.netlist).read_text()
     flat = nodes.is_flat(text)
-    estimate = first_estimate(storage_capacitance(text), bench.vdd)
+    if estimate is None:
+        estimate = first_estimate(storage_capacitance(text), bench.vdd)
     netlist_copy = strike.write_struck_netlist(bench.netlist, folder, site, row=STRUCK_ROW)
     runs = []
 

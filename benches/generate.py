@@ -23,7 +23,8 @@ WORDLINE_ON = 2 * PHASE            # tAS
 SENSE_ON = 3 * PHASE               # tWS
 WORDLINE_OFF = 4 * PHASE           # tWP of two phases
 STANDBY = 4 * PHASE                # pre_n, sae and we low again
-SAMPLE = STANDBY + PHASE / 2       # dout read in the next precharge, sae low
+SENSE_TO_DOUT = 1.5 * PHASE        # tSD, sae rising to dout valid
+SAMPLE = SENSE_ON + SENSE_TO_DOUT  # in the next precharge, after sae fell at tSAE
 EDGE = 0.1                   # tR at the source, 100 ps
 
 

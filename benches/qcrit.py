@@ -2,6 +2,7 @@
 # qcrit.py    critical charge of a standby cell, four sites
 # ----------------------------------------------------------------------------
 
+import argparse
 import concurrent.futures
 import sys
 import threading
@@ -16,7 +17,13 @@ def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def main(environ=None):
+def main(environ=None, arguments=()):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--estimate", type=float,
+                        help="first estimate in fC, for a cell without its cap_cmim")
+    options = parser.parse_args(arguments)
+    if options.estimate is not None and not options.estimate > 0:
+        parser.error("--estimate must be positive")
     bench = Bench(environ)
     progress(f"qcrit: corner {bench.corner}, vdd {bench.vdd:g} V, {bench.temp:g} C, "
              f"row {qcrit.STRUCK_ROW} struck")
@@ -24,7 +31,8 @@ def main(environ=None):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {site.name: pool.submit(qcrit.search_site, bench, site,
-                                          bench.folder / site.name, progress, stop)
+                                          bench.folder / site.name, progress, stop,
+                                          options.estimate)
                    for site in strike.SITES}
         try:
             charges = {name: future.result() for name, future in futures.items()}
@@ -40,7 +48,7 @@ def main(environ=None):
 
 if __name__ == "__main__":
     try:
-        main()
+        main(arguments=sys.argv[1:])
     except SimulationError as error:
         progress(f"qcrit: {error}")
         sys.exit(1)

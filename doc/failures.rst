@@ -177,3 +177,16 @@ the macro keeps only the 25 um from each pin to its driver as a wire load,
 since the extraction carries the straps across the columns. The array deck
 then read no wrong bit at any of the five corners in the CI run of
 031a587, with a least split of 233 mV at the sae pin (ss_cold).
+
+9. Output one phase after sae missed at ss_cold
+================================================
+
+With the output first specified 1.0 ns after sae rose, the array deck read
+488 wrong bits at ss_cold when it sampled dout there. From the sae pin,
+the control driver took about 0.54 ns to bring sae up at the columns and
+the sense amplifier then took 0.77 ns to 0.86 ns to its output buffer, so
+dout settled 1.30 ns to 1.40 ns after the pin. The same deck read no wrong
+bit at 5.625 ns in the CI run of 031a587. tSD is now a maximum of
+1.875 ns, one and a half phases, and the array bench samples dout there,
+in the next operation's precharge after sae was released at its least
+width, so that one sample checks both intervals.

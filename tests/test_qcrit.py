@@ -320,6 +320,29 @@ def test_bench_prints_four_figures(tmp_path, monkeypatch, capsys):
     assert len(re.findall(r"\w+\s*=", out)) == 4
 
 
+def test_given_estimate_starts_the_search(tmp_path, monkeypatch):
+    charges = []
+
+    def run(deck, folder, name):
+        peak = float(re.search(r"strike_peak=(\S+)", deck).group(1))
+        charges.append(peak)
+        return {"q_before": 0.0, "qb_before": VDD, "q_end": VDD, "qb_end": 0.0}
+    monkeypatch.setattr(ngspice, "run", run)
+    site = strike.site_by_name("n2")
+    qcrit.search_site(fake_bench(tmp_path), site, tmp_path / "a", estimate=1.0)
+    first_given = charges[0]
+    charges.clear()
+    qcrit.search_site(fake_bench(tmp_path), site, tmp_path / "b")
+    assert charges[0] == pytest.approx(first_given * qcrit.first_estimate(17.064e-15, VDD),
+                                       rel=1e-6)
+
+
+@pytest.mark.parametrize("value", ["0", "-2"])
+def test_bench_refuses_a_non_positive_estimate(tmp_path, value):
+    with pytest.raises(SystemExit):
+        load_bench_script().main(environment(tmp_path), ["--estimate", value])
+
+
 def test_bench_prints_nothing_on_failure(tmp_path, monkeypatch, capsys):
     def run(deck, folder, name):
         raise ngspice.SimulationError("timestep too small")

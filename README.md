@@ -87,9 +87,16 @@ The pin timing is written as minimums on a grid of four equal phases of 1.25 ns,
 | tAS, address, din and we setup to wl_en rising | 1.25 ns | 1 | 1.25 to 2.5 ns |
 | tWS, wl_en rising to sae rising in a read | 1.25 ns | 1 | 2.5 to 3.75 ns |
 | tWP, wl_en high | 2.5 ns | 2 | 2.5 to 5.0 ns |
+| tSAE, sae high in a read | 1.25 ns | 1 | 3.75 to 5.0 ns |
 | tCYC, one operation | 5.0 ns | 4 | wl_en, pre_n, we and sae fall at 5.0 ns |
 
-dout holds the value read while sae is low, and the benches sample it at 5.625 ns, in the next operation's precharge.
+The output follows sae with the delay below, which is a maximum, and then holds the value read while sae is low.
+
+| Interval | Maximum | Checked in the array bench |
+|---|---|---|
+| tSD, sae rising to dout valid | 1.875 ns | dout sampled at 5.625 ns |
+
+The array bench reads every bit at that one sample, which lies 1.875 ns after sae rose (tSD) and in the next operation's precharge, after sae was released at its least width (tSAE), so a wrong bit there fails either interval. The slowest sae to dout of a column, from the sae pin through the control driver to the output buffer, was 1.30 ns to 1.40 ns at ss_cold on the extracted column, so tSD is set one and a half phases after sae.
 
 ## 3. Results
 
