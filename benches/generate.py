@@ -173,6 +173,7 @@ def array_deck():
     out.append("")
     reads = [(index, row, inverse) for index, (kind, row, inverse) in enumerate(ops)
              if kind == "read"]
+    toggled = []
     for number, (index, row, inverse) in enumerate(reads, start=1):
         start = index * PERIOD
         for column in range(COLUMNS):
@@ -189,12 +190,28 @@ def array_deck():
         for column in range(1, COLUMNS):
             least = f"min({least}, s{number}_{column})"
         out.append(f".meas tran m{number} param='{least}'")
+
+        # sae pin to dout, where the previous read left the other value
+        if number > 1 and reads[number - 2][2] == inverse:
+            for column in range(COLUMNS):
+                out.append(f".meas tran t{number}_{column} trig v(sae) val='vdd/2' "
+                           f"rise={number} targ v(dout{column}) val='vdd/2' "
+                           f"td={start + SENSE_ON:.3f}n cross=1")
+            slowest = f"t{number}_0"
+            for column in range(1, COLUMNS):
+                slowest = f"max({slowest}, t{number}_{column})"
+            out.append(f".meas tran u{number} param='{slowest}'")
+            toggled.append(number)
     total = " + ".join(f"e{number}" for number in range(1, len(reads) + 1))
     out.append(f".meas tran bit_errors param='{total}'")
     least = "m1"
     for number in range(2, len(reads) + 1):
         least = f"min({least}, m{number})"
     out.append(f".meas tran split_min_mv param='1000 * {least}'")
+    slowest = f"u{toggled[0]}"
+    for number in toggled[1:]:
+        slowest = f"max({slowest}, u{number})"
+    out.append(f".meas tran sae_to_dout_max_ns param='1e9 * {slowest}'")
     out += ["", ".end", ""]
     return "\n".join(out)
 
