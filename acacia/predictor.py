@@ -33,8 +33,12 @@ METASTABLE = "vm"
 # Separatrix
 # ============================================================================
 
+# Equations follow Jeppson, Lieneweg and Buehler, "Single Event Upset
+# Behavior of CMOS Static RAM Cells", sections on the dividing line and the
+# critical charge, and its appendix on the mutual capacitance.
+
 def effective_capacitances(c1, c2, cm=0.0):
-    """C11 and C22 of the paper's appendix (A3, A5)."""
+    """C11 and C22 of the appendix (A3, A5)."""
     if not (c1 > 0 and c2 > 0 and cm >= 0):
         raise ValueError(f"C1 {c1}, C2 {c2} and Cm {cm} must be positive")
     return c1 + cm / (1 + cm / c2), c2 + cm / (1 + cm / c1)
