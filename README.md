@@ -111,8 +111,8 @@ Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 0
 | access_column (column.toml) | at most 5 ns at tt, ss_cold, ff_hot | 0.583 ns | 1.076 ns (ss_cold) | extracted column |
 | read_margin (30 seeds at tt) | at least 200 mV | 987 mV (worst seed, 8) | | extracted column |
 | read_errors (30 seeds at tt) | 0 bits | 0 | | extracted column |
-| model_access | at most 15 % | not built | | model |
-| predictor_heavy, predictor_light (stretch) | 20 %, 0 sites | not built | | model |
+| model_access | at most 15 % | not in that run (`doc/models.rst`) | | model |
+| predictor_heavy, predictor_light (stretch) | 20 %, 0 sites | not in that run (`doc/models.rst`) | | model |
 | bist_bench, bist_reset, bist flow rows | | not built | | logic |
 
 The critical charge is found on row 0 of the column in standby, with the wordline driver's schematic on its wordline. The column's access bench drives row 0 and row 15 through a wordline driver. signoff's own table (`build/signoff/acacia_latch/spec/table.md`) labels every row of the macro's configuration "met on the schematic", although the column netlist that it simulated (`build/signoff/acacia_latch/netlists/column.spice`) is the Magic extraction. The column's own configuration labels its row "layout".
