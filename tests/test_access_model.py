@@ -191,6 +191,14 @@ def test_sense_delay_known_answer():
     assert access_model.sense_delay(sense_case(), 0, VDD) == pytest.approx(0.4e-9, abs=1e-13)
 
 
+def test_sense_delay_of_a_rising_dout():
+    table = dict(sense_case())
+    table["v(dout)"] = VDD - table["v(dout)"]
+    assert access_model.sense_delay(table, 1, VDD) == pytest.approx(0.4e-9, abs=1e-13)
+    with pytest.raises(SimulationError, match="does not read 0"):
+        access_model.sense_delay(table, 0, VDD)
+
+
 def test_sense_delay_of_a_wrong_read_fails():
     with pytest.raises(SimulationError, match="does not read 1"):
         access_model.sense_delay(sense_case(), 1, VDD)
