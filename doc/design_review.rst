@@ -53,8 +53,8 @@ whose part is not built yet is marked open, and its part is on
        follows qb within about 5 ps
      - breaks the 12 fC stretch
      - C2 of about 17 fF, weak P1 and N1 relative to A1 so q moves slowly
-     - qcrit_n2 and qcrit_p2 and their typical stretch rows; the predictor
-       half is open because the predictor is not built
+     - qcrit_n2 and qcrit_p2 and their typical stretch rows, and
+       predictor_heavy (``doc/models.rst``, section 2)
    * - 5
      - array deck stepping at tstep makes CI too long
      - breaks the CI budget
@@ -75,7 +75,8 @@ whose part is not built yet is marked open, and its part is on
      - predictor reads C1 from extracted capacitors only
      - breaks predictor_heavy
      - C1 and C2 from a small-signal run of the column
-     - open: the predictor is not built
+     - ``tests/test_predictor.py`` on a latch with known added capacitors,
+       and predictor_heavy (``doc/models.rst``, section 2)
    * - 8
      - output latch follows the bitlines while sae is low, so dout drifts
        during a write
