@@ -10,9 +10,10 @@ CORNER  ?= tt
 GENERATED := spice/acacia_latch.spice benches/array.sp benches/standby.sp \
              benches/read_mismatch.sp
 
-.PHONY: all gds test typical sim signoff crossings generated-clean clean
+.PHONY: all gds test typical sim signoff crossings generated-clean clean \
+        netlists bist-sequence bist-reset bist-flow
 
-all: $(GENERATED)
+all: $(GENERATED) netlists
 
 # ============================================================================
 # Generated netlists and decks
@@ -32,6 +33,46 @@ generated-clean: all
 	git diff --exit-code -- $(GENERATED)
 
 # ============================================================================
+# Self-test logic
+# ============================================================================
+
+KIT_CELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY    := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
+LOGIC      := acacia_bist acacia_pin_mux
+NETLISTS   := $(LOGIC:%=build/netlist/%.spice)
+RTL        := rtl/acacia_bist.sv rtl/acacia_pin_mux.sv
+
+# kit-cell netlists for the array and standby decks
+netlists: $(NETLISTS)
+
+.SECONDARY: $(LOGIC:%=build/netlist/%.v)
+
+build/netlist/%.v: rtl/%.sv flow/netlist.tcl
+	mkdir -p $(@D)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) SOURCE=$< TOP=$* OUTPUT=$@ \
+	    yosys -q -l build/netlist/$*.log -c flow/netlist.tcl
+
+build/netlist/%.spice: build/netlist/%.v acacia/verilog_spice.py acacia/logic_ports.py
+	$(PYTHON) -m acacia.verilog_spice $< $(CELL_SPICE) $* $@
+
+# March C- order and pin phases on a behavioural memory
+bist-sequence:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/bist_sequence tests/rtl/bist_sequence_tb.sv rtl/acacia_bist.sv
+	vvp -n build/rtl/bist_sequence
+
+# unknown outputs after reset, printed as unknown_outputs
+bist-reset:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/bist_reset tests/rtl/bist_reset_tb.sv $(RTL)
+	vvp -n build/rtl/bist_reset
+
+# Yosys and the OpenROAD flow at 400 MHz, in build/flow
+bist-flow:
+	$(PYTHON) flow/run.py
+
+# ============================================================================
 # Layout
 # ============================================================================
 
@@ -49,7 +90,7 @@ build/gds/column.gds: $(wildcard layout/*.tcl) $(wildcard spice/*.spice)
 # Tests and simulation
 # ============================================================================
 
-test: all
+test: all bist-sequence
 	$(PYTHON) -m pytest -q tests
 
 # main job: the whole array at one corner
