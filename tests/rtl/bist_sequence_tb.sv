@@ -35,8 +35,14 @@ module bist_sequence_tb;
                 memory[a][stuck_bit] = stuck_value;
         end
 
-    always @(posedge sae)
-        dout <= memory[a];
+    // bad_read: ordinal of one read that returns inverted data, 0 for none
+    int reads = 0;
+    int bad_read = 0;
+
+    always @(posedge sae) begin
+        reads++;
+        dout <= (reads == bad_read) ? ~memory[a] : memory[a];
+    end
 
     // ========================================================================
     // Reference sequence
@@ -126,6 +132,7 @@ module bist_sequence_tb;
 
     task automatic run(output logic result, output int cycles);
         seen.delete();
+        reads = 0;
         test = 1'b1;
         cycles = 0;
         while (!done && cycles < 1000) begin
@@ -146,16 +153,18 @@ module bist_sequence_tb;
     logic result;
     int   cycles;
 
-    // stuck bits, including the last word read
+    // faulty memories
     int   stuck_word_list  [4] = '{0, 15, 7, 15};
     int   stuck_bit_list   [4] = '{0, 15, 3, 9};
     logic stuck_value_list [4] = '{1'b1, 1'b0, 1'b0, 1'b1};
+    int   bad_read_list    [2] = '{1, 80};
 
     initial begin
         errors = 0;
         dout = 16'hxxxx;
         foreach (memory[i]) memory[i] = 16'hxxxx;
 
+        // up(w0) up(r0,w1) up(r1,w0) down(r0,w1) down(r1,w0) up(r0)
         add_element(0, 1, 1, 0, 0, 0);
         add_element(0, 2, 0, 0, 1, 1);
         add_element(0, 2, 0, 1, 1, 0);
@@ -192,6 +201,15 @@ module bist_sequence_tb;
         end
         stuck_word = 16;
 
+        // one wrong read, the first and the last
+        foreach (bad_read_list[i]) begin
+            bad_read = bad_read_list[i];
+            run(result, cycles);
+            $display("read %0d inverted: pass %b", bad_read, result);
+            if (result !== 1'b0) errors++;
+        end
+        bad_read = 0;
+
         // test dropped in the middle
         aborting = 1'b1;
         test = 1'b1;
@@ -210,6 +228,8 @@ module bist_sequence_tb;
         if (result !== 1'b1) errors++;
 
         $display("errors = %0d", errors);
+        if (errors != 0)
+            $fatal(1, "March C- sequence check failed");
         $finish;
     end
 
