@@ -11,7 +11,7 @@ COLUMNS = 16
 HERE = pathlib.Path(__file__).parent
 
 sys.path.insert(0, str(HERE.parent))
-from acacia import nodes  # noqa: E402
+from acacia import logic_ports, nodes  # noqa: E402
 
 # Datasheet pin timing, ns from the start of each operation. Every edge
 # lies on a grid of four equal phases and every interval is a minimum, so
@@ -97,6 +97,32 @@ def cell_ic(instance, row, column, value, vdd="{vdd}"):
     return f".ic v({path.cell(row, 'q')})={q} v({path.cell(row, 'qb')})={qb}"
 
 
+def logic_nodes(module, connect):
+    """Instance nodes of a synthesised module in its subcircuit's port order.
+    connect(name, bit) gives the deck's node of port bit name, a pin name
+    such as a3 or din12 for a bus."""
+    found = []
+    for name, width in logic_ports.PORTS[module]:
+        for index in range(width):
+            found.append(connect(name, logic_ports.bit_name("", index, width)))
+    return found
+
+
+def pin_mux(instance, test, pins, bist, macro, supply):
+    """The pin multiplexer between the user pins, the self-test and a macro.
+    pins, bist and macro map a pin name (a0, we) to the deck's node."""
+    def connect(name, bit):
+        if name == "test":
+            return test
+        if name.endswith("_pin"):
+            return pins(name[:-4] + bit)
+        if name.endswith("_bist"):
+            return bist(name[:-5] + bit)
+        return macro(name + bit)
+    nodes_ = logic_nodes("acacia_pin_mux", connect)
+    return wrapped(instance, nodes_ + [supply, "vss", "acacia_pin_mux"])
+
+
 # ============================================================================
 # Array deck
 # ============================================================================
@@ -144,12 +170,22 @@ def array_deck():
     out += title("Pin drivers and output loads")
     out.append("* kit buffers give every pin a real source impedance and edge")
     for name in steps:
-        out.append(f"XB_{name:<6} {name:<6} {name}_s vdd vss sg13g2_buf_1")
+        out.append(f"XB_{name:<6} {name + '_pin':<10} {name}_s vdd vss sg13g2_buf_1")
     out.append("")
     out.append("* dout into a flip-flop's D pin, clock held low")
     for column in range(COLUMNS):
         out.append(f"XFF{column:<2} ffq{column} ffqn{column} vss dout{column} vdd vdd vss "
                    "sg13g2_dfrbp_1")
+
+    out += title("Pin multiplexer")
+    out.append("* Every pin passes the synthesised multiplexer with test low, as in")
+    out.append("* normal use. Its self-test side is held at standby by a tie cell.")
+    out.append("Vlow low_s 0 0")
+    out.append("XB_test   test       low_s vdd vss sg13g2_buf_1")
+    out.append("XTIE      bist_low   vdd vss sg13g2_tielo")
+    out.append("")
+    out += pin_mux("Xmux", "test", lambda pin: f"{pin}_pin", lambda pin: "bist_low",
+                   lambda pin: pin, "vdd")
 
     out += title("Macro")
     out.append(".include spice/acacia_latch.spice")
@@ -203,31 +239,56 @@ def array_deck():
 # ============================================================================
 
 def standby_deck():
-    out = banner("standby.sp", "macro standby current, both stored states")
+    out = banner("standby.sp", "macro and self-test standby current, both stored states")
     out[0:0] = ["acacia_latch standby: every cell at q = 0, and every cell at q = 1"]
 
     out += title("Supplies")
-    out.append("* each macro has its own supply, the pin drivers and loads another")
+    out.append("* Each macro has its own supply, shared with its own copy of the")
+    out.append("* self-test and pin multiplexer. The pin drivers and loads have another.")
     out += ["Vvdd vdd 0 {vdd}", "Vzero vdd vdd0 0", "Vone vdd vdd1 0", "Vvss vss 0 0"]
 
     out += title("Pins held in standby by kit cells")
-    out.append("* tie cells hold pre_n, wl_en, sae, we, address and data low")
+    out.append("* buffers hold pre_n, wl_en, sae, we, address, data, test and clk low")
     low = ["pre_n", "we", "wl_en", "sae"] + [f"a{bit}" for bit in range(4)]
     low += [f"din{column}" for column in range(COLUMNS)]
     out.append("Vlow low_s 0 0")
     for name in low:
-        out.append(f"XB_{name:<6} {name:<6} low_s vdd vss sg13g2_buf_1")
+        out.append(f"XB_{name:<6} {name + '_pin':<10} low_s vdd vss sg13g2_buf_1")
+    out.append(f"XB_{'test':<6} {'test':<10} low_s vdd vss sg13g2_buf_1")
+    out.append(f"XB_{'clk':<6} {'clk':<10} low_s vdd vss sg13g2_buf_1")
+    out.append("")
+    out.append("* power-on reset, released long before the current is taken")
+    out += pwl("S_rst_n", "rst_n_s", [(20, 1)])
+    out.append(f"XB_{'rst_n':<6} {'rst_n':<10} rst_n_s vdd vss sg13g2_buf_1")
+    out.append("")
     for column in range(COLUMNS):
         for copy in ("zero", "one"):
             out.append(f"XFF_{copy}{column:<2} ffq_{copy}{column} ffqn_{copy}{column} vss "
                        f"{copy}_dout{column} vdd vdd vss sg13g2_dfrbp_1")
 
+    out += title("Self-test and pin multiplexer")
+    out.append("* synthesised netlists in kit cells, clock stopped and test low")
+    for copy, supply in (("zero", "vdd0"), ("one", "vdd1")):
+        def bist_connect(name, bit, copy=copy):
+            if name in ("clk", "rst_n", "test"):
+                return name
+            if name in ("dout", "done", "pass"):
+                return f"{copy}_{name}{bit}"
+            return f"{copy}_{name}{bit}_bist"
+        nodes_ = logic_nodes("acacia_bist", bist_connect)
+        out += wrapped(f"Xbist_{copy}", nodes_ + [supply, "vss", "acacia_bist"])
+        out += pin_mux(f"Xmux_{copy}", "test", lambda pin: f"{pin}_pin",
+                       lambda pin, copy=copy: f"{copy}_{pin}_bist",
+                       lambda pin, copy=copy: f"{copy}_{pin}", supply)
+        out.append("")
+
     out += title("Macros")
     out.append(".include spice/acacia_latch.spice")
     out.append("")
     for copy, supply in (("zero", "vdd0"), ("one", "vdd1")):
-        names = [f"a{bit}" for bit in range(4)] + [f"din{column}" for column in range(COLUMNS)]
-        names += ["we", "pre_n", "wl_en", "sae"]
+        names = [f"{copy}_a{bit}" for bit in range(4)]
+        names += [f"{copy}_din{column}" for column in range(COLUMNS)]
+        names += [f"{copy}_{name}" for name in ("we", "pre_n", "wl_en", "sae")]
         names += [f"{copy}_dout{column}" for column in range(COLUMNS)]
         out += wrapped(f"Xmac_{copy}", names + [supply, "vss", "acacia_latch"])
     out.append("")
