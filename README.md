@@ -113,7 +113,10 @@ Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 0
 | read_errors (30 seeds at tt) | 0 bits | 0 | | extracted column |
 | model_access | at most 15 % | not built | | model |
 | predictor_heavy, predictor_light (stretch) | 20 %, 0 sites | not built | | model |
-| bist_bench, bist_reset, bist flow rows | | not built | | logic |
+| bist_bench | 0 failed runs | not built | | model |
+| bist_reset, bist flow rows | 0 bits, no negative slack, 0 violations | not in that run, see `doc/self_test.rst` | | logic |
+
+The standby rows above were measured before the self-test logic entered the standby deck, and the function rows before the pin multiplexer entered the array deck's pin path. Their figures with the logic are in `doc/self_test.rst`.
 
 The critical charge is found on row 0 of the column in standby, with the wordline driver's schematic on its wordline. The column's access bench drives row 0 and row 15 through a wordline driver. signoff's own table (`build/signoff/acacia_latch/spec/table.md`) labels every row of the macro's configuration "met on the schematic", although the column netlist that it simulated (`build/signoff/acacia_latch/netlists/column.spice`) is the Magic extraction. The column's own configuration labels its row "layout".
 
@@ -135,7 +138,7 @@ The tests of the project's own measurements run with:
 make test
 ```
 
-`make gds` draws the column into `build/gds/column.gds`, `make signoff` runs the whole sign-off of the macro, `make sim BENCH=qcrit CORNER=ff_hot` runs one bench at one corner, `make crossings` runs the block benches at the crossing corners of `doc/crossings.rst`, and `.ci/run` is what CI runs on a clean clone. `python3 -m acacia.layout_rules build/gds/column.gds column` prints the margins of two of the kit's rules on the drawn column (the substrate-tie distance LU.b and the space beside wide lines), which CI prints too. The kit's DRC deck, run by signoff, stays the gate for those rules.
+`make gds` draws the column into `build/gds/column.gds`, `make signoff` runs the whole sign-off of the macro, `make sim BENCH=qcrit CORNER=ff_hot` runs one bench at one corner, `make crossings` runs the block benches at the crossing corners of `doc/crossings.rst`, and `.ci/run` is what CI runs on a clean clone. `make netlists` builds the kit-cell netlists of the self-test and pin multiplexer that the decks hold, `make bist-sequence` and `make bist-reset` run the self-test's testbenches in Icarus, and `make bist-flow` runs it through Yosys and OpenROAD. `python3 -m acacia.layout_rules build/gds/column.gds column` prints the margins of two of the kit's rules on the drawn column (the substrate-tie distance LU.b and the space beside wide lines), which CI prints too. The kit's DRC deck, run by signoff, stays the gate for those rules.
 
 ## 5. Tools
 
@@ -147,7 +150,10 @@ make test
 | `signoff` | the project's sign-off, with KLayout DRC, netgen LVS and Magic extraction; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | Python 3.11 with numpy, scipy, pytest, matplotlib and klayout | bench scripts, measurements, the layout rule script, the layout picture and their tests |
 | GNU make | netlists, decks, the GDS, tests and sign-off |
+| Yosys 0.69 with its slang front end | the self-test and pin multiplexer in kit cells for the decks |
+| Icarus Verilog 13 | the self-test's sequence and reset testbenches |
+| OpenROAD flow at `$FLOW_HOME` | place and route of the self-test, slack at the slow and fast corners |
 
 ## 6. Documents
 
-`doc/design_review.rst` holds the review findings and what covers each, `doc/failures.rst` the failures met in design with their causes and fixes, and `doc/crossings.rst` the block benches at the crossing corners. `doc/plots/column_layout.png` is a picture of the drawn column, made from the built GDS by `doc/plots/layout.py`. What is not built or not met yet is listed in `signoff/pending`, which CI prints.
+`doc/design_review.rst` holds the review findings and what covers each, `doc/failures.rst` the failures met in design with their causes and fixes, `doc/crossings.rst` the block benches at the crossing corners, and `doc/self_test.rst` the March C- self-test, its netlists in the decks and its flow. `doc/plots/column_layout.png` is a picture of the drawn column, made from the built GDS by `doc/plots/layout.py`. What is not built or not met yet is listed in `signoff/pending`, which CI prints.
