@@ -162,7 +162,7 @@ macro alone, both from ``signoff sim signoff/acacia_latch.toml standby
 Corner       Limit      Macro and logic       Macro alone
 ============ ========== ===================== =====================
 tt           200 nA     56.3 nA (48.3 at q=0) 27.3 nA (19.4 at q=0)
-ff_hot       2500 nA    2072 nA (1881 at q=0)  1230 nA (1039 at q=0)
+ff_hot       2500 nA    2072 nA (1881 at q=0) 1230 nA (1039 at q=0)
 ============ ========== ===================== =====================
 
 The logic adds 29 nA at tt and 842 nA at ff_hot, which leaves 428 nA below
