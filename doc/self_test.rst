@@ -90,9 +90,9 @@ the macro's supply, so the measured current includes their leakage. There clk
 and test are held low by kit buffers, and rst_n is released at 20 ns, long
 before the current is averaged from 1 us to 2 us.
 
-The decks hold the netlist synthesised for them (160 cells for the self-test),
-not the routed one. The flow adds 58 timing-repair buffers and 12 clock-tree
-cells, which are not in the decks.
+The decks hold the netlist synthesised for them (160 cells for the
+self-test), not the routed one of 196 cells, which adds timing-repair buffers
+and the clock tree.
 
 4. Flow
 =======
@@ -113,6 +113,7 @@ corners                         slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 port budgets                    30 % of the period on every input and output
 die, core                       150 um x 150 um, 105 um x 105 um
 placement density               0.60
+port buffers                    none (DONT_BUFFER_PORTS)
 hold margin in repair           50 ps
 clock tree                      clusters of 8, buffer distance 100 um
 routing tracks                  0.48 um x 0.42 um on Metal1 to Metal5
@@ -139,9 +140,9 @@ The sign-off rows of the logic read as follows.
 Row                  Limit    Result    Run
 ==================== ======== ========= ====================================
 bist_reset           0 bits   0         ``make bist-reset``
-bist_setup_slow      0 ns min 0.459 ns  ``make bist-flow``
-bist_hold_slow       0 ns min 0.243 ns  ``make bist-flow``
-bist_setup_fast      0 ns min 1.235 ns  ``make bist-flow``
+bist_setup_slow      0 ns min 0.299 ns  ``make bist-flow``
+bist_hold_slow       0 ns min 0.244 ns  ``make bist-flow``
+bist_setup_fast      0 ns min 1.127 ns  ``make bist-flow``
 bist_hold_fast       0 ns min 0.073 ns  ``make bist-flow``
 bist_route           0        0         ``make bist-flow`` (0 DRC, 0 antenna)
 ==================== ======== ========= ====================================
@@ -151,8 +152,8 @@ macro model). It passed the good memory after 644 clocks and failed four
 stuck bits and two single inverted reads (the first and the last), with no
 error in the operation order or the pin phases.
 
-The flow routed 236 cells (29 registers) in a 10,680 um2 core. With one core
-(``FLOW_CORES=1``) and an empty HOME it took 180 s wall and 180 s CPU.
+The flow routed 196 cells (29 registers) in a 10,680 um2 core. With one core
+(``FLOW_CORES=1``) it took 159 s wall and 163 s CPU.
 
 The standby current with the logic in the deck is given below against the
 macro alone, both from ``signoff sim signoff/acacia_latch.toml standby

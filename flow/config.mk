@@ -22,6 +22,10 @@ export DIE_AREA       = 0 0 150 150
 export CORE_AREA      = 22.5 22.5 127.5 127.5
 export PLACE_DENSITY  = 0.60
 
+# The ports meet the pin multiplexer a few micrometres away inside the macro,
+# so they get no port buffers, which would only add leakage in standby.
+export DONT_BUFFER_PORTS = 1
+
 # ============================================================================
 # Timing corners
 # ============================================================================
