@@ -21,10 +21,10 @@ the datasheet's 1.25 ns grid, so every interval the self-test makes is twice
 its minimum and one operation takes 10 ns. A slower clock only stretches the
 phases further.
 
-test is synchronised by two registers, so the self-test starts and stops two
-clocks after the pin changes. The multiplexer switches on test directly, so
-test must only change while the user pins are at standby. When test falls the
-self-test returns to standby and clears done and pass.
+test is synchronised by two registers, so the self-test follows the pin two
+clocks late. The multiplexer switches on test directly, so test must only
+change while the user pins are at standby. When test falls the self-test
+returns to standby and clears done and pass.
 
 The self-test has the ports below.
 
@@ -153,7 +153,9 @@ stuck bits and two single inverted reads (the first and the last), with no
 error in the operation order or the pin phases.
 
 The flow routed 196 cells (29 registers) in a 10,680 um2 core. With one core
-(``FLOW_CORES=1``) it took 159 s wall and 163 s CPU.
+(``FLOW_CORES=1``) and an empty HOME it took 149 s wall and 154 s CPU
+(``/usr/bin/time``), and an earlier run with the same settings 159 s and
+163 s.
 
 The standby current with the logic in the deck is given below against the
 macro alone, both from ``signoff sim signoff/acacia_latch.toml standby
