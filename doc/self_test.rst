@@ -175,3 +175,10 @@ port-to-port assignments as zero-volt links, a run outside the project's
 files), the same deck gave 2238 nA at ff_hot (2046 nA at q=0), 166 nA above
 the figure in the table and 262 nA below the limit. The standby run took 188 s of analysis at
 tt and 195 s at ff_hot, against about 35 s without the logic.
+
+With the multiplexer in its pin path, the array deck at tt (``signoff sim
+signoff/acacia_latch.toml array --corner tt``) gave 0 bit errors and a least
+bitline split of 572.8 mV, against 575.4 mV for the deck without the
+multiplexer run the same day. Its analysis took 1146 s against 883 s. The
+array deck with the multiplexer and the standby deck with the logic have not
+been run at the other corners.
