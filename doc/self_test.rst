@@ -154,12 +154,12 @@ error in the operation order or the pin phases.
 
 The flow routed 196 cells (29 registers) in a 10,680 um2 core. With one core
 (``FLOW_CORES=1``) and an empty HOME it took 149 s wall and 154 s CPU
-(``/usr/bin/time``), and an earlier run with the same settings 159 s and
-163 s.
+(``/usr/bin/time``), and an earlier run with HOME set took 159 s and 163 s.
 
 The standby current with the logic in the deck is given below against the
-macro alone, both from ``signoff sim signoff/acacia_latch.toml standby
---corner C``.
+macro alone. The first is from ``signoff sim signoff/acacia_latch.toml standby
+--corner C``, the second from the CI run of the README's results, both on the
+extracted column.
 
 ============ ========== ===================== =====================
 Corner       Limit      Macro and logic       Macro alone
@@ -168,13 +168,13 @@ tt           200 nA     56.3 nA (48.3 at q=0) 27.3 nA (19.4 at q=0)
 ff_hot       2500 nA    2072 nA (1881 at q=0) 1230 nA (1039 at q=0)
 ============ ========== ===================== =====================
 
-The logic adds 29 nA at tt and 842 nA at ff_hot, which leaves 428 nA below
-the specification's limit at ff_hot. The routed netlist leaks more. With the
-flow's ``6_final.v`` converted in place of the decks' netlist (its 14
-port-to-port assignments as zero-volt links, a run outside the project's
-files), the same deck gave 2238 nA at ff_hot (2046 nA at q=0), 166 nA above
-the figure in the table and 262 nA below the limit. The standby run took 188 s of analysis at
-tt and 195 s at ff_hot, against about 35 s without the logic.
+The logic adds 29 nA at tt and 842 nA at ff_hot, which leaves 428 nA below the
+specification's limit at ff_hot. The routed netlist leaks more. With the
+flow's ``6_final.v`` converted in place of the decks' netlist (its 14 port-to-
+port assignments as zero-volt links, a run outside the project's files), the
+same deck gave 2238 nA at ff_hot (2046 nA at q=0), 166 nA above the figure in
+the table and 262 nA below the limit. The standby run took 188 s of analysis
+at tt and 195 s at ff_hot, against about 35 s without the logic.
 
 With the multiplexer in its pin path, the array deck at tt (``signoff sim
 signoff/acacia_latch.toml array --corner tt``) gave 0 bit errors and a least
