@@ -170,11 +170,11 @@ ff_hot       2500 nA    2072 nA (1881 at q=0) 1230 nA (1039 at q=0)
 
 The logic adds 29 nA at tt and 842 nA at ff_hot, which leaves 428 nA below the
 specification's limit at ff_hot. The routed netlist leaks more. With the
-flow's ``6_final.v`` converted in place of the decks' netlist (its 14 port-to-
-port assignments as zero-volt links, a run outside the project's files), the
-same deck gave 2238 nA at ff_hot (2046 nA at q=0), 166 nA above the figure in
-the table and 262 nA below the limit. The standby run took 188 s of analysis
-at tt and 195 s at ff_hot, against about 35 s without the logic.
+flow's ``6_final.v`` converted in place of the decks' netlist (its 14
+port-to-port assignments as zero-volt links, a run outside the project's
+files), the same deck gave 2238 nA at ff_hot (2046 nA at q=0), 166 nA above
+the figure in the table and 262 nA below the limit. The standby run took 188 s
+of analysis at tt and 195 s at ff_hot, against about 35 s without the logic.
 
 With the multiplexer in its pin path, the array deck at tt (``signoff sim
 signoff/acacia_latch.toml array --corner tt``) gave 0 bit errors and a least
