@@ -109,7 +109,7 @@ define cosim_run
 	    >> build/cosim/$(1).log 2>&1; status=$$?; cat build/cosim/$(1).log; exit $$status
 endef
 
-# whole March C- at tt, and its first element alone as a quick check
+# whole March C- at tt, and its first element and two reads as a quick check
 cosim: all gds build/cosim/acacia_cosim.so
 	$(call cosim_run,cosim)
 

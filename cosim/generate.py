@@ -16,14 +16,13 @@ from benches.generate import (COLUMNS, ROWS, banner, cell_ic, macro_pins,  # noq
 
 LIBRARY = "$ROOT/build/cosim/acacia_cosim.so"
 
-# Self-test clock and start, ns. The clock is a digital loop that holds
-# high in reset and first rises one period after it, and test changes
-# halfway between rising edges.
+# Self-test clock and start, ns. Clock edges rise at 1.25 + 2.5 k, and reset
+# and test change halfway between them.
 CLOCK      = 2.5
+FIRST_EDGE = 1.25
 RESET_OFF  = 5.0
-FIRST_EDGE = RESET_OFF + CLOCK
-TEST_ON    = FIRST_EDGE + CLOCK / 2
-EDGE       = 0.1             # tR at the pin buffers' inputs
+TEST_ON    = 7.5
+EDGE       = 0.1             # tR at the pin buffers' inputs and of the clock
 
 # The test pin is synchronised in two clocks and the controller leaves idle
 # at the third, which starts the first precharge. Each operation is four
@@ -51,8 +50,12 @@ def cosim_deck(name, stop, checks, ones=True):
     out = [f"acacia_latch cosim: March C- self-test through d_cosim, {name}"]
     out += banner(f"{name}.sp", "self-test logic on the transistor array")
 
-    out += title("Supplies, reset and test pin")
+    out += title("Supplies, clock, reset and test pin")
+    out.append("* The clock is a sawtooth. Its falls are slow, to halve the breakpoints")
+    out.append("* that a pulse puts in every period, because the logic uses rising edges alone.")
     out += ["Vvdd vdd 0 {vdd}", "Vvss vss 0 0",
+            f"Vclk  clk_s   0 pwl(0 0 {EDGE:g}n {{vdd}} {CLOCK:g}n 0 r=0 "
+            f"td={FIRST_EDGE - EDGE / 2:g}n)",
             f"Vrst  rst_n_s 0 pwl(0 0 {RESET_OFF - EDGE / 2:g}n 0 {RESET_OFF + EDGE / 2:g}n {{vdd}})",
             f"Vtest test_s  0 pwl(0 0 {TEST_ON - EDGE / 2:g}n 0 {TEST_ON + EDGE / 2:g}n {{vdd}})"]
 
@@ -63,14 +66,12 @@ def cosim_deck(name, stop, checks, ones=True):
             ".model to_pins dac_bridge out_low=0 out_high={vdd} out_undef=0 "
             f"t_rise={EDGE:g}n t_fall={EDGE:g}n",
             f'.model self_test d_cosim simulation="{LIBRARY}" delay=10p',
-            f".model clock_loop d_nand rise_delay={CLOCK / 2:g}n fall_delay={CLOCK / 2:g}n",
             ""]
-    out.append("* The clock stays digital. An analog clock source puts four breakpoints in")
-    out.append("* every period, and the array ran 1.6 times slower with one.")
-    out.append("Aclk [ rst_n_d clk_d ] clk_d clock_loop")
-    analog = [name for name in FROM_SPICE if name != "clk"]
-    analog_in = [name if name.startswith("dout") else f"{name}_s" for name in analog]
-    out += wrapped("Ain [", analog_in + ["]", "[", *(f"{name}_d" for name in analog),
+    out.append("* Every logic input comes from an analog node. Events that the logic makes")
+    out.append("* itself, such as a digital clock, can be undone by a rejected analog step,")
+    out.append("* and Verilator cannot step back.")
+    analog_in = [name if name.startswith("dout") else f"{name}_s" for name in FROM_SPICE]
+    out += wrapped("Ain [", analog_in + ["]", "[", *(f"{name}_d" for name in FROM_SPICE),
                                          "]", "to_logic"])
     out += wrapped("Abist [", [f"{name}_d" for name in FROM_SPICE] + ["]", "["]
                    + [f"{name}_q" for name in TO_SPICE] + ["]", "self_test"])
