@@ -8,10 +8,10 @@ CONFIG  := signoff/acacia_latch.toml
 CORNER  ?= tt
 
 GENERATED := spice/acacia_latch.spice benches/array.sp benches/standby.sp \
-             benches/read_mismatch.sp
+             benches/read_mismatch.sp cosim/cosim.sp cosim/cosim_short.sp
 
-.PHONY: all gds test typical sim signoff crossings qcrit-nocap generated-clean clean \
-        netlists bist-sequence bist-reset bist-flow
+.PHONY: all gds test typical sim signoff crossings qcrit-nocap cosim cosim-short \
+        generated-clean clean netlists bist-sequence bist-reset bist-flow
 
 all: $(GENERATED) netlists
 
@@ -27,6 +27,9 @@ benches/array.sp benches/standby.sp &: benches/generate.py
 
 benches/read_mismatch.sp: benches/generate_read_mismatch.py
 	$(PYTHON) benches/generate_read_mismatch.py
+
+cosim/cosim.sp cosim/cosim_short.sp &: cosim/generate.py benches/generate.py
+	$(PYTHON) cosim/generate.py
 
 # committed outputs must match their generators
 generated-clean: all
@@ -147,6 +150,39 @@ qcrit-nocap: all
 	xargs -P $(JOBS) -I CORNER sh -c 'cd $(NOCAP) && $(SIGNOFF) sim $(CONFIG) qcrit \
 	    --corner CORNER --schematic --out build/qcrit-CORNER > build/qcrit-CORNER.log 2>&1; \
 	    echo "qcrit CORNER exit $$?"'
+
+# ============================================================================
+# Co-simulation, outside CI
+# ============================================================================
+
+COSIM_SOURCES := cosim/acacia_cosim.sv rtl/acacia_bist.sv rtl/acacia_pin_mux.sv
+
+# vlnggen names its library after a .v source and the sources here are .sv,
+# so it writes .so, which is renamed.
+build/cosim/acacia_cosim.so: $(COSIM_SOURCES)
+	rm -rf build/cosim/lib && mkdir -p build/cosim/lib
+	cd build/cosim/lib && ngspice vlnggen -- -Wno-fatal --top-module acacia_cosim \
+	    $(addprefix $(CURDIR)/,$(COSIM_SOURCES)) > vlnggen.log 2>&1
+	mv build/cosim/lib/.so $@
+
+# Each run leaves its record in build/cosim/BENCH.log: the command, the
+# start, what signoff printed (done, pass and, in the short run, bit errors)
+# and the wall and CPU time.
+define cosim_run
+	mkdir -p build/cosim
+	{ echo "command: $(SIGNOFF) sim cosim/cosim.toml $(1) --corner tt --out build/cosim/$(1)"; \
+	  echo "started: $$(date -u)"; } > build/cosim/$(1).log
+	/usr/bin/time -f "time: wall %e s, user %U s, system %S s" -a -o build/cosim/$(1).log \
+	    $(SIGNOFF) sim cosim/cosim.toml $(1) --corner tt --out build/cosim/$(1) \
+	    >> build/cosim/$(1).log 2>&1; status=$$?; cat build/cosim/$(1).log; exit $$status
+endef
+
+# whole March C- at tt, and its first element and two reads as a quick check
+cosim: all gds build/cosim/acacia_cosim.so
+	$(call cosim_run,cosim)
+
+cosim-short: all gds build/cosim/acacia_cosim.so
+	$(call cosim_run,cosim_short)
 
 clean:
 	rm -rf build
