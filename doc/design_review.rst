@@ -97,8 +97,10 @@ whose part is not built yet is marked open, and its part is on
      - standby leaves out the self-test logic, which stays powered
      - standby figure low
      - standby budget keeps 50 nA (0.5 uA at ff_hot) for the logic
-     - open: the self-test logic is not built; the standby bench covers the
-       macro alone
+     - closed: the standby deck holds the synthesised self-test and pin
+       multiplexer in kit cells with the clock stopped, and standby_typical
+       and standby_fast_hot count them at every corner in CI
+       (``doc/self_test.rst``, section 3)
 
 2. Cases from the second review
 ===============================
@@ -125,16 +127,19 @@ with what was done about it.
      - the macro model's access time starts inside the column and ignores
        when sae fires, and the pin table has no sae-to-dout delay or least
        sae width
-     - not built yet
-     - the model must update dout a sense delay after sae rises, and the pin
-       table must give sae to dout and the least sae width, both checked in
-       the array bench; listed on ``signoff/pending``
+     - fixed
+     - the macro model (``rtl/acacia_latch_model.sv``) changes dout t_sense
+       after sae rises, with t_sense from the bist_bench's own block run, and
+       flags tWS, tWP and sae-width violations; the pin table gives tSD and
+       tSAE, and the array bench samples dout once, 1.875 ns after sae and
+       after sae fell at its least width, at every corner, and prints
+       ``sae_to_dout_max_ns``
    * - 3
      - no run co-simulates the self-test with the transistor array
-     - not built yet
-     - a make target will run March C- through d_cosim and Verilator on the
-       transistor array at tt with kit buffers on the pins, and record its
-       result; listed on ``signoff/pending``
+     - fixed
+     - ``make cosim`` runs March C- through d_cosim and Verilator on the
+       transistor array at tt with kit buffers on the pins; its record (pass
+       pin, run time, command) is in ``doc/datasheet.rst``, section 14
 
 3. Findings of the column review
 ================================
@@ -161,16 +166,20 @@ built. The table below keeps one row for each finding and what covers it.
    * - 12
      - the self-test's clock places edges only on its own grid, and the old
        pin timing lay on no four-phase grid
-     - carried
-     - the pin timing is now written as minimums on four phases of 1.25 ns
-       and the array bench proves it at every corner; the self-test and the
-       model's timing checks are not built yet and stay on
-       ``signoff/pending``
+     - closed
+     - the pin timing is written as minimums on four phases of 1.25 ns and
+       the array bench proves it at every corner; the self-test counts one
+       2.5 ns clock a phase, so every interval is twice its minimum
+       (``doc/self_test.rst``, section 2), ``make bist-sequence`` checks its
+       order and phases, and the flow closes at 400 MHz (bist_flow rows in
+       CI)
    * - 13
      - the pin multiplexer of the self-test acts in normal use but is not in
        the array deck
-     - carried
-     - the multiplexer is not built yet and stays on ``signoff/pending``
+     - closed
+     - the multiplexer's synthesised netlist sits in the array deck's pin
+       path with test low, so function_typical and function_corners count
+       it at every corner in CI
    * - 14
      - faults ran against the built, unpatched views
      - closed
