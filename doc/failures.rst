@@ -190,3 +190,16 @@ bit at 5.625 ns in the CI run of 031a587. tSD is now a maximum of
 1.875 ns, one and a half phases, and the array bench samples dout there,
 in the next operation's precharge after sae was released at its least
 width, so that one sample checks both intervals.
+
+10. Function row stopped at the corners
+=======================================
+
+The first CI run with the pin multiplexer in the array deck stopped the
+function_corners row before any corner but tt was simulated, with "schematic
+of acacia_pin_mux: there is no file spice/acacia_pin_mux.spice". The
+synthesised cells were given only as ``netlist``, so a row at every corner
+looked for their schematic at the library's default path. The same error was
+met again on a copy of the project with a one-line deck in place of the array
+deck, and it went away once each synthesised cell named its netlist as its
+``schematic`` as well. The figures in the datasheet come from the CI run
+after that change.
