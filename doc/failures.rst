@@ -203,3 +203,25 @@ met again on a copy of the project with a one-line deck in place of the array
 deck, and it went away once each synthesised cell named its netlist as its
 ``schematic`` as well. The figures in the datasheet come from the CI run
 after that change.
+
+11. CI over its time budget
+===========================
+
+With the model, predictor, self-test benches and their two faults added, and
+the pin multiplexer in the array deck, ``.ci/run`` on a clean clone of commit
+9a94437 took 2198 s wall and 268 CPU-minutes, against 30 minutes and 200
+CPU-minutes. The array deck is about half of that time, 1240 s to 1475 s a
+corner. Its first 120 ns were run alone on the same machine from the CI run's
+own decks: 492 s of analysis with the multiplexer, 402 s without it, and 389 s
+with the measures of commit 031a587 alone. The multiplexer therefore costs
+about a fifth and the new measures nothing. The deck without the multiplexer,
+unchanged since the CI run of commit 031a587 that took 596 s to 655 s a
+corner, now extrapolates to about 1050 s, so this machine runs it about 1.7
+times slower.
+
+Two levers were tried on the same 120 ns: reltol 2e-3 ran 17 % faster but
+moved a bitline split by 17.7 mV, and the trapezoidal method ran 18 % faster
+but moved an sae-to-dout delay by 107 ps. Neither was taken. Removing the
+0.1 ns step ceiling of the read_mismatch deck saved 12 % and moved the margin
+by 4 mV, which was not taken either. The overrun stays listed in
+``signoff/pending`` until the benches are made cheaper.

@@ -21,6 +21,7 @@ from acacia import waveform  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 SITES = ["n1", "p1", "n2", "p2"]
 READ_CORNER = "ss_cold"
+STANDBY_CORNERS = ["tt", "ff_hot"]
 
 
 class MissingRun(Exception):
@@ -122,20 +123,20 @@ def plot_qcrit(run, nocap, png):
 
 def plot_standby(run, png):
     states = []
-    for corner in CORNERS:
+    for corner in STANDBY_CORNERS:
         figures = figures_of(run / "spec" / "standby" / corner / "run.log")
         for state in ("q0", "q1"):
             name = f"idd_{state}_na"
             if name not in figures:
                 raise MissingRun(f"standby at {corner}: no {name}")
             states.append((corner, int(state[1]), figures[name]))
-    figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
-    positions = range(len(CORNERS))
+    figure, axis = plt.subplots(figsize=(4.8, 3.2), dpi=100)
+    positions = range(len(STANDBY_CORNERS))
     for bit, offset in ((0, -0.2), (1, 0.2)):
         axis.bar([p + offset for p in positions],
                  [value for corner, state, value in states if state == bit],
                  width=0.4, label=f"every cell q = {bit}")
-    axis.set_xticks(list(positions), CORNERS)
+    axis.set_xticks(list(positions), STANDBY_CORNERS)
     axis.legend(fontsize=8)
     axis.set_yscale("log")
     axis.set_ylabel("standby current (nA)")

@@ -1,0 +1,771 @@
+..
+   --------------------------------------------------------------------------
+   datasheet.rst    acacia-latch datasheet
+   --------------------------------------------------------------------------
+
+=====================================
+acacia-latch 256-bit always-on SRAM
+=====================================
+
+1. Description
+==============
+
+acacia-latch is a static RAM macro of 16 words by 16 bits on IHP SG13G2. It
+holds the state of a power-management chip through deep sleep at nanoamp
+standby current and is built to survive particle strikes while it sleeps.
+Every 6T cell carries a cap_cmim of 11.4 um2 (17.6 fF at typical) on its
+heavy node qb, so the cell is capacitively asymmetric. A strike on the heavy
+node must then deliver about C2 times the critical voltage, and a fast strike
+on the light node q cannot cross the dividing line of the two nodes (Jeppson,
+Lieneweg and Buehler, "Single Event Upset Behavior of CMOS Static RAM
+Cells", sections on the dividing line and the critical charge).
+
+One word is one row, so there is no column multiplexer. Every column has its
+own precharge, write driver and latch sense amplifier. A static NAND-NOR
+decoder with one driver per row selects the wordline, and two-stage drivers
+carry pre_n, we and sae across the 16 columns. Precharge, wordline enable and
+sense enable are pins timed by the user or by the built-in March C-
+self-test, so the analog core has no clock of its own.
+
+The blocks are shown below.
+
+::
+
+            a0..a3   wl_en                 test   clk  rst_n
+              |        |                     |     |     |
+              |        |                 +---v-----v-----v---+
+              |        |                 |    acacia_bist    |--> pass, done
+              |        |                 +---------+---------+
+              |        |                           |
+        +-----v--------v---------------------------v---------+
+        |                   acacia_pin_mux                   |
+        +-----+--------------------+-------------------------+
+              |                    |
+        +-----v--------------+     |  pre_n we sae
+        |    row_decoder     |     +---> 3 x control_driver
+        +-----+--------------+                 |
+              | 16 x wordline_driver           v
+              +------------------> 16 columns of 16 cells, precharge,
+                                   write driver and sense amplifier
+                                              |
+                                       dout0..dout15
+
+2. Pins
+=======
+
+The pins are listed below. Every pin is active high except pre_n. Standby is
+every input low, which leaves the wordlines low, the precharge on and the
+sense amplifiers off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - a0..a3
+     - in
+     - word address
+   * - din0..din15
+     - in
+     - write data
+   * - we
+     - in
+     - write enable
+   * - pre_n
+     - in
+     - precharge, active low
+   * - wl_en
+     - in
+     - wordline enable
+   * - sae
+     - in
+     - sense enable
+   * - dout0..dout15
+     - out
+     - read data, held while sae is low
+   * - test
+     - in
+     - hands the pins to the self-test and starts it
+   * - clk
+     - in
+     - self-test clock, 400 MHz, stopped in standby
+   * - rst_n
+     - in
+     - self-test reset, active low
+   * - pass, done
+     - out
+     - self-test result, valid while done is high
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V
+
+3. Timing
+=========
+
+The pin timing is a set of minimums on a grid of four equal phases of
+1.25 ns. A controller may stretch any phase or run at a whole multiple of the
+grid, and every interval then stays at or above its minimum. Every transistor
+bench uses exactly the minimums below at every corner, counted from the start
+of an operation, which begins with pre_n low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - Minimum
+     - Phases
+     - Edges in the benches
+   * - tPRE, precharge (pre_n low) before pre_n, address, din and we rise
+     - 1.25 ns
+     - 1
+     - 0 to 1.25 ns
+   * - tAS, address, din and we setup to wl_en rising
+     - 1.25 ns
+     - 1
+     - 1.25 to 2.5 ns
+   * - tWS, wl_en rising to sae rising in a read
+     - 1.25 ns
+     - 1
+     - 2.5 to 3.75 ns
+   * - tWP, wl_en high
+     - 2.5 ns
+     - 2
+     - 2.5 to 5.0 ns
+   * - tSAE, sae high in a read
+     - 1.25 ns
+     - 1
+     - 3.75 to 5.0 ns
+   * - tCYC, one operation
+     - 5.0 ns
+     - 4
+     - wl_en, pre_n, we and sae fall at 5.0 ns
+
+The output follows sae within the maximum below and then holds the value
+read while sae is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - Maximum
+     - Checked by
+   * - tSD, sae rising to dout valid
+     - 1.875 ns
+     - the array bench samples dout 1.875 ns after sae rises, at every corner
+   * - access time, wordline at 50 % to dout valid, sae at a 100 mV split
+     - 5 ns
+     - access_time, on the extracted column
+
+The slowest sae pin to dout of the array bench, from the pin through the
+control driver to the output buffer, was 1.442 ns at ss_cold (section 5), so
+tSD is set one and a half phases after sae. The array bench's one sample of
+each read lies 0.625 ns into the next operation's precharge, after sae was released at its least width, so a wrong
+bit there fails tSD or tSAE. The self-test runs the grid at one 2.5 ns clock
+a phase (tCYC 10 ns) and reads dout at the clock edge that ends the next
+operation's first phase.
+
+4. Operating conditions
+=======================
+
+The macro is specified over the ranges below, and every figure in this
+datasheet is simulated at the five corners that follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - 0 C
+     - worst case
+   * - ff_hot
+     - ff
+     - 1.32 V
+     - 70 C
+     - best case
+   * - sf_cold
+     - sf
+     - 1.08 V
+     - 0 C
+     - typical
+   * - fs_hot
+     - fs
+     - 1.08 V
+     - 70 C
+     - typical
+
+The crossings of the passives against the transistors are in section 10.
+
+5. Results
+==========
+
+Every figure in this datasheet comes from one CI run, ``.ci/run`` on a
+clean clone of commit 9a94437, unless its section names another run. That
+run ran ``signoff run signoff/acacia_latch.toml`` at the five corners and
+``signoff run signoff/column.toml``. The column in every transistor figure is
+its Magic extraction (capacitance only). The row decoder, the wordline and
+control drivers, the kit's pin buffers and the synthesised logic are
+simulated from their netlists. The table below gives every row of the
+specification with its limit, its figure at tt and at the worst corner, and
+where the figure comes from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 16 18 22
+
+   * - Row
+     - Limit
+     - tt
+     - Worst corner
+     - Source
+   * - function_typical, bit errors at tt
+     - 0 bits
+     - 0
+     -
+     - whole macro, extracted columns
+   * - function_corners, bit errors at every corner
+     - 0 bits
+     - 0
+     - 0 at every corner
+     - whole macro, extracted columns
+   * - qcrit_n1
+     - at least 8 fC
+     - 100 fC (no flip)
+     - 100 fC at every corner
+     - extracted column
+   * - qcrit_p1
+     - at least 8 fC
+     - 56.61 fC
+     - 20.12 fC (sf_cold)
+     - extracted column
+   * - qcrit_n2
+     - at least 8 fC
+     - 17.76 fC
+     - 15.66 fC (sf_cold)
+     - extracted column
+   * - qcrit_p2
+     - at least 8 fC
+     - 19.86 fC
+     - 17.55 fC (fs_hot)
+     - extracted column
+   * - qcrit_n2_typical (stretch)
+     - at least 12 fC at tt
+     - 17.76 fC
+     -
+     - extracted column
+   * - qcrit_p2_typical (stretch)
+     - at least 12 fC at tt
+     - 19.86 fC
+     -
+     - extracted column
+   * - standby_typical
+     - at most 200 nA at tt
+     - 56.3 nA
+     -
+     - whole macro with the self-test logic, extracted columns
+   * - standby_fast_hot
+     - at most 2500 nA at ff_hot
+     -
+     - 2072 nA (ff_hot)
+     - whole macro with the self-test logic, extracted columns
+   * - access_time
+     - at most 5 ns
+     - 0.583 ns
+     - 1.076 ns (ss_cold)
+     - extracted column
+   * - access_column (column configuration)
+     - at most 5 ns at tt, ss_cold, ff_hot
+     - 0.583 ns
+     - 1.076 ns (ss_cold)
+     - extracted column
+   * - read_margin, 30 seeds at tt
+     - at least 200 mV
+     - 987 mV (worst seed, 8)
+     -
+     - extracted column
+   * - read_errors, 30 seeds at tt
+     - 0 bits
+     - 0
+     -
+     - extracted column
+   * - model_access
+     - at most 15 %
+     - 9.11 %
+     - 13.40 % (ss_cold)
+     - model, terms from the extracted column
+   * - predictor_heavy (stretch)
+     - at most 20 %
+     - 8.46 %
+     - 14.43 % (ff_hot)
+     - model, against simulation of the extracted column
+   * - predictor_light (stretch)
+     - 0 sites
+     - 0
+     - 1 site (sf_cold), missed
+     - model, against simulation of the extracted column
+   * - bist_bench
+     - 0 failed runs
+     - 0 of 22
+     -
+     - RTL around the macro model
+   * - bist_reset
+     - 0 unknown bits
+     - 0
+     -
+     - RTL
+   * - bist_setup_slow
+     - at least 0 ns
+     - 0.299 ns
+     -
+     - routed logic
+   * - bist_hold_slow
+     - at least 0 ns
+     - 0.244 ns
+     -
+     - routed logic
+   * - bist_setup_fast
+     - at least 0 ns
+     - 1.127 ns
+     -
+     - routed logic
+   * - bist_hold_fast
+     - at least 0 ns
+     - 0.073 ns
+     -
+     - routed logic
+   * - bist_route
+     - 0 violations
+     - 0
+     -
+     - routed logic
+
+The array bench also printed the figures below, which are not rows. The
+slowest sae pin to dout of a read that changes the output lies below the
+1.875 ns of tSD at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least bitline split at sae (mV)
+     - Slowest sae to dout (ns)
+   * - tt
+     - 573
+     - 0.770
+   * - ss_cold
+     - 203
+     - 1.442
+   * - ff_hot
+     - 768
+     - 0.480
+   * - sf_cold
+     - 375
+     - 1.009
+   * - fs_hot
+     - 400
+     - 1.089
+
+6. Critical charge
+==================
+
+The critical charge is the least charge of a double-exponential strike on one
+site of row 0 that flips the cell in standby, found by a bracketing search to
+0.1 fC on the extracted column. N1 and P1 are the drains of the light
+inverter (node q), N2 and P2 those of the heavy inverter (node qb, which
+carries the cap_cmim). A site that holds at 100 fC is printed as 100 fC. The
+table below gives every site at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N1 (fC)
+     - P1 (fC)
+     - N2 (fC)
+     - P2 (fC)
+   * - tt
+     - 100 (no flip)
+     - 56.61
+     - 17.76
+     - 19.86
+   * - ss_cold
+     - 100 (no flip)
+     - 22.42
+     - 19.17
+     - 20.57
+   * - ff_hot
+     - 100 (no flip)
+     - 100 (no flip)
+     - 17.69
+     - 19.33
+   * - sf_cold
+     - 100 (no flip)
+     - 20.12
+     - 15.66
+     - 19.27
+   * - fs_hot
+     - 100 (no flip)
+     - 43.53
+     - 16.79
+     - 17.55
+
+The same search on the cell without its cap_cmim (``make qcrit-nocap``, a
+copy of the project with the capacitor deleted from ``spice/bitcell.spice``,
+run on 2026-12-25 at commit 9359876, on the schematic column) gives the figures below. The capacitor raises the
+heavy-node charge by a factor of 6 to 11 at N2 and P2, and with it the
+light-node sites need more charge than the heavy-node sites at every corner.
+Note that the figures without the capacitor come from the schematic column,
+and those with it from the extracted column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N1 (fC)
+     - P1 (fC)
+     - N2 (fC)
+     - P2 (fC)
+   * - tt
+     - 5.06
+     - 6.61
+     - 1.97
+     - 2.88
+   * - ss_cold
+     - 4.09
+     - 5.35
+     - 1.78
+     - 2.39
+   * - ff_hot
+     - 6.03
+     - 7.67
+     - 2.06
+     - 3.30
+   * - sf_cold
+     - 4.58
+     - 5.54
+     - 1.78
+     - 2.53
+   * - fs_hot
+     - 4.19
+     - 5.64
+     - 1.69
+     - 2.60
+
+.. image:: plots/qcrit_corners.png
+
+7. Standby current
+==================
+
+The standby current is the supply current of the whole macro with every input
+low and the self-test's clock stopped, including the synthesised self-test
+and pin multiplexer in kit cells. The standby bench holds two macros, every
+cell at q = 0 in one and q = 1 in the other, and the row takes the larger.
+
+The figures below come from the CI run of section 5. The specification states
+the typical limit at tt and the worst at ff_hot, so the bench runs at those
+two corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Limit
+     - Every cell q = 0
+     - Every cell q = 1
+   * - tt
+     - 200 nA
+     - 48.3 nA
+     - 56.3 nA
+   * - ff_hot
+     - 2500 nA
+     - 1881 nA
+     - 2072 nA
+
+The self-test and pin multiplexer add about 29 nA at tt and 842 nA at ff_hot
+to the macro alone (27.3 nA and 1230 nA in the CI run of commit 031a587). The
+decks hold the netlist synthesised for them (160 cells for the self-test).
+The routed netlist adds timing-repair buffers and the clock tree, and the
+same ff_hot deck gave 2238 nA with it (a run outside CI, ``doc/self_test.rst``).
+
+.. image:: plots/standby_states.png
+
+8. Access time
+==============
+
+The access time runs from the wordline at 50 % to dout valid, with sae fired
+when the bitlines are split by 100 mV, on the extracted column with the
+wordline driver's schematic on row 0 and row 15. The access model predicts
+it from three block runs at the same corner:
+
+   t_access = C_bl x dV_sense / I_read + t_sense
+
+with C_bl the bitline capacitance of the extracted column, dV_sense the
+100 mV split, I_read the read current of the cell on that bitline and t_sense
+the sense amplifier's delay from sae to dout on its real load.
+
+The table gives the access time of the slowest read (row 0 or row 15, either
+data) at every corner, the model's figure for the same read and its terms,
+from the ``access`` and ``model`` benches of the CI run of section 5. The
+model is fast at every corner, mostly in t_sense, because in a real read the
+bitline is still falling when sae fires and the latch nodes lag behind it
+(``doc/models.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (ns)
+     - Model (ns)
+     - Error (%)
+     - C_bl (fF)
+     - I_read (uA)
+     - t_sense (ns)
+   * - tt
+     - 0.583
+     - 0.530
+     - 9.11
+     - 35.0
+     - 53.8
+     - 0.465
+   * - ss_cold
+     - 1.076
+     - 0.932
+     - 13.40
+     - 35.1
+     - 29.2
+     - 0.812
+   * - ff_hot
+     - 0.372
+     - 0.352
+     - 5.46
+     - 34.9
+     - 79.5
+     - 0.308
+   * - sf_cold
+     - 0.788
+     - 0.720
+     - 8.68
+     - 35.1
+     - 33.5
+     - 0.615
+   * - fs_hot
+     - 0.759
+     - 0.678
+     - 10.69
+     - 35.1
+     - 42.0
+     - 0.595
+
+The read below is the slowest read of the access bench at ss_cold, the
+slowest corner (row 15, q = 0), from the CI run of section 5.
+
+.. image:: plots/read_ss_cold.png
+
+9. Read margin under mismatch
+=============================
+
+The read margin is the least abs(q - qb) of any cell during a read, with
+fixed-seed device mismatch on every transistor of the extracted column and
+an untrimmed sense amplifier. The 30 seeds at tt of the CI run of section 5
+gave a worst margin of 987 mV (seed 8) against the limit of 200 mV, and every
+seed read every bit right. The specification asks for this row on the
+schematic column, so the extracted column is the stricter case.
+
+10. Crossings
+=============
+
+The block benches were also run once at four crossings of the passives
+against the transistors (``doc/crossings.rst``, ``make crossings`` on a clean
+clone of commit ff098a5, schematic column with estimated wire loads). Every
+row that applies there was met. The least margin was the light-node P1
+strike at ss with best-case passives, 10.81 fC against 8 fC.
+
+11. Layout and area
+===================
+
+The column is drawn by the Magic Tcl scripts in ``layout/`` from the kit's
+device generators, and every device size is read from its subcircuit. The
+drawn sizes below come from ``make gds``, and the column's DRC and LVS from
+the CI run of section 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Drawn
+   * - column
+     - 5.04 um x 118.59 um, 597.7 um2
+   * - cell pitch
+     - 5.04 um x 4.60 um, 23.2 um2
+   * - cap_cmim
+     - 3.60 um x 3.16 um, 11.4 um2, 17.6 fF at typical (ngspice AC run of the kit's model)
+   * - sense amplifier
+     - 5.04 um x 30.74 um
+   * - write driver
+     - 5.04 um x 6.95 um
+   * - precharge
+     - 5.04 um x 4.20 um
+
+The bitcell is drawn once and placed 16 times, mirrored in pairs that share
+bitline contacts and substrate ties, on a pitch set by the cap_cmim's Metal5
+plate (rule MIM.c). The cap's top plate goes to vss through TopVia1 and a
+TopMetal1 plate common to the column, and its bottom plate is a Metal5 island
+on qb. The sense amplifier's latch NMOS pair is split into half-width devices
+on two rows in a crossed common-centroid pattern with dummies at both ends,
+while its latch PMOS pair and its isolation pair are mirror-symmetric about
+the column's centre line.
+
+.. image:: plots/column_layout.png
+
+12. Rule margins
+================
+
+The project's own rule script (``acacia/layout_rules.py``) measures two of
+the kit's rules on the built column and prints each as a margin. LU.b keeps
+every N+ area outside an NWell within 20 um of a substrate tie, because a
+far tie lets a particle strike or an injected current trigger latch-up. The
+wide-line space rule keeps the extra space that wide lines need against
+etch loading and metal slotting. The kit's DRC deck stays the gate for both.
+
+The margins below were printed by ``python3 -m acacia.layout_rules
+build/gds/column.gds column`` in the CI run of section 5. A margin is the
+measured distance less the rule's value, so zero is exactly at the rule.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Margin
+   * - LU.b, N+ outside NWell within 20 um of a substrate tie
+     - 15.75 um
+   * - Metal1 space beside a line wider than 0.3 um
+     - 0.03 um
+   * - Metal2 space beside a wide line
+     - no neighbour within 20 um of a wide line
+   * - Metal3 space beside a wide line
+     - 0 um
+   * - Metal4 space beside a wide line
+     - 1.56 um
+   * - Metal5 space beside a wide line
+     - 0 um
+   * - TopMetal2 space beside a line wider than 5 um
+     - no wide line
+
+13. Self-test
+=============
+
+The March C- self-test (``rtl/acacia_bist.sv``) runs from its own clock and
+takes the macro's pins through the pin multiplexer (``rtl/acacia_pin_mux.sv``)
+while test is high. One 2.5 ns clock is one phase, so every interval it makes
+is twice the minimum of section 3 and one operation takes 10 ns. It writes and
+reads whole words of zeros and ones in the six March C- elements, 160
+operations in 644 clocks (1.61 us at 400 MHz) from test rising, and then
+raises done, with pass high if every read matched. Its design is described in
+``doc/self_test.rst``.
+
+The self-test is checked by three benches of the CI run of section 5, whose
+figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Result
+   * - bist_bench (Verilator, macro model)
+     - failed cases
+     - 0 of 22
+   * - bist_reset (Icarus)
+     - unknown output bits after reset
+     - 0
+   * - bist_flow, slow corner (1.08 V, 125 C)
+     - setup and hold slack at 400 MHz, 5 % derate
+     - 0.299 ns and 0.244 ns
+   * - bist_flow, fast corner (1.32 V, -40 C)
+     - setup and hold slack
+     - 1.127 ns and 0.073 ns
+   * - bist_flow, route
+     - detailed-route DRC and antenna violations
+     - 0
+
+The flow took 99 s wall and 118 s CPU in that run.
+
+The bist_bench runs the self-test in Verilator around the real-number model
+of the macro (``rtl/acacia_latch_model.sv``), whose access time, sense delay
+and critical charges come from block runs of the extracted column that the
+bench makes at tt in the same run. Its 22 cases include the good model, a
+stuck-at cell, a coupling fault between neighbours and a wrong address
+decode, each of which must be reported, and 8 fC strikes at every site,
+which must flip no cell. The routed self-test holds 196 cells, 29 of them registers
+(``doc/self_test.rst``).
+
+Two planted faults check the bench in the same run: a slip in the March C-
+sequence (``tests/faults/march_slip.patch``) and the cap_cmim at a quarter of
+its area (``tests/faults/cap_quarter.patch``), whose critical charge from the
+block run falls below 8 fC so that the 8 fC strikes flip cells. Both made
+bist_bench fail, as the faults check requires.
+
+14. Co-simulation
+=================
+
+The self-test was run once through the whole March C- on the transistor
+array by ``make cosim``, outside CI. The RTL of the self-test and the pin
+multiplexer runs in Verilator through ngspice's d_cosim, and the macro is the
+transistor-level array at tt with the extracted column, the decoder and
+drivers from their schematics and every pin through an sg13g2_buf_1. The
+bridges switch in 10 ps and the clock is a 400 MHz sawtooth source, because
+Verilator cannot step back when ngspice rejects a time step. The record of
+that run is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Record
+   * - command
+     - ``make cosim`` at commit 8c603fd, which runs ``signoff sim
+       cosim/cosim.toml cosim --corner tt --out build/cosim/cosim``
+   * - operations
+     - 160 (10 a word), sampled at 1623.25 ns
+   * - done pin
+     - 1.2 V (done = 1)
+   * - pass pin
+     - 1.2 V (pass = 1)
+   * - run time
+     - 2538.6 s wall, 2541.0 s user and 2.2 s system, one ngspice thread
+
+``make cosim-short`` runs the first March element and the first two reads of
+the second as a quicker check, and its last run read both words right in
+336 s. The rows that make
+``make cosim`` exit with an error when done or pass is low were added to
+``cosim/cosim.toml`` after the run above and do not change the simulation.
+
+15. Stability and start-up
+==========================
+
+The macro contains no feedback amplifier, reference or self-biased block.
+The sense amplifier is a clocked latch that starts from its precharged state
+at every read, so there is no loop to compensate and no start-up state to
+check.
+
+16. Unmet figures
+=================
+
+Every row of the specification is met in the CI run of section 5 except the
+stretch row predictor_light, which gates nothing. At sf_cold the predictor
+calls a flip at the light-node P1 site, where the clamp of 2.144 V puts the
+dividing line at 1.127 V, above the stored qb of 1.08 V, while the released
+cell holds. The straight dividing line no longer follows the true boundary
+that far (1.66 V) from the metastable point. The row is listed in
+``signoff/pending`` with its figure.

@@ -96,40 +96,43 @@ The output follows sae with the delay below, which is a maximum, and then holds 
 |---|---|---|
 | tSD, sae rising to dout valid | 1.875 ns | dout sampled at 5.625 ns |
 
-The array bench reads every bit at that one sample, which lies 1.875 ns after sae rose (tSD) and in the next operation's precharge, after sae was released at its least width (tSAE), so a wrong bit there fails either interval. The slowest sae to dout of a column, from the sae pin through the control driver to the output buffer, was 1.30 ns to 1.40 ns at ss_cold on the extracted column, so tSD is set one and a half phases after sae.
+The array bench reads every bit at that one sample, which lies 1.875 ns after sae rose (tSD) and in the next operation's precharge, after sae was released at its least width (tSAE), so a wrong bit there fails either interval. The slowest sae to dout of a read, from the sae pin through the control driver to the output buffer, was 1.442 ns at ss_cold in the array bench of the CI run below, so tSD is set one and a half phases after sae.
 
 ## 3. Results
 
-Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 031a587 on 2026-12-25, which ran `signoff run signoff/acacia_latch.toml` at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and `signoff run signoff/column.toml`. The column in every figure is its Magic extraction (capacitance only) from `build/gds/column.gds`. The row decoder, the wordline and control drivers and the kit's pin buffers are simulated from their schematics. No figure comes from a model yet. The verdicts were SIGNOFF OPEN for acacia_latch, because the rows of the parts not yet built are open, and SIGNOFF PASS for column.
+Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 9a94437 on 2026-12-25, which ran `signoff run signoff/acacia_latch.toml` at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and `signoff run signoff/column.toml`. The column in every transistor figure is its Magic extraction (capacitance only) from `build/gds/column.gds`. The row decoder, the wordline and control drivers, the kit's pin buffers and the synthesised self-test and pin multiplexer are simulated from their netlists. The verdicts were SIGNOFF PASS for acacia_latch and SIGNOFF PASS for column. The datasheet (`doc/datasheet.rst`) carries the same figures with more detail.
 
-| Row | Limit | tt | Worst corner | Netlist |
+| Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| function (bit errors, checkerboard and inverse) | 0 bits | 0 | 0 at every corner | whole macro, extracted columns |
-| least bitline split at the sae pin (printed, not a row) | | 575 mV | 233 mV (ss_cold) | whole macro, extracted columns |
+| function_typical, function_corners (bit errors, checkerboard and inverse) | 0 bits | 0 | 0 at every corner | whole macro with the pin multiplexer, extracted columns |
+| least bitline split at the sae pin (printed, not a row) | | 573 mV | 203 mV (ss_cold) | whole macro, extracted columns |
+| slowest sae pin to dout (printed, not a row; tSD 1.875 ns) | | 0.770 ns | 1.442 ns (ss_cold) | whole macro, extracted columns |
 | qcrit_n1 | at least 8 fC | 100 fC (no flip) | 100 fC at every corner | extracted column |
 | qcrit_p1 | at least 8 fC | 56.6 fC | 20.1 fC (sf_cold) | extracted column |
 | qcrit_n2 | at least 8 fC | 17.8 fC | 15.7 fC (sf_cold) | extracted column |
 | qcrit_p2 | at least 8 fC | 19.9 fC | 17.6 fC (fs_hot) | extracted column |
 | qcrit_n2_typical (stretch) | at least 12 fC at tt | 17.8 fC | | extracted column |
 | qcrit_p2_typical (stretch) | at least 12 fC at tt | 19.9 fC | | extracted column |
-| standby_typical | at most 200 nA at tt | 27.3 nA (q = 1; 19.4 nA with q = 0) | | whole macro, extracted columns |
-| standby_fast_hot | at most 2500 nA at ff_hot | | 1230 nA (q = 1; 1039 nA with q = 0) | whole macro, extracted columns |
+| standby_typical | at most 200 nA at tt | 56.3 nA (q = 1; 48.3 nA with q = 0) | | whole macro with the self-test logic, extracted columns |
+| standby_fast_hot | at most 2500 nA at ff_hot | | 2072 nA (q = 1; 1881 nA with q = 0) | whole macro with the self-test logic, extracted columns |
 | access_time | at most 5 ns | 0.583 ns | 1.076 ns (ss_cold) | extracted column |
 | access_column (column.toml) | at most 5 ns at tt, ss_cold, ff_hot | 0.583 ns | 1.076 ns (ss_cold) | extracted column |
 | read_margin (30 seeds at tt) | at least 200 mV | 987 mV (worst seed, 8) | | extracted column |
 | read_errors (30 seeds at tt) | 0 bits | 0 | | extracted column |
-| model_access | at most 15 % | not in that run (`doc/models.rst`) | | model |
-| predictor_heavy, predictor_light (stretch) | 20 %, 0 sites | not in that run (`doc/models.rst`) | | model |
-| bist_bench | 0 failed runs | not built | | model |
-| bist_reset, bist flow rows | 0 bits, no negative slack, 0 violations | not in that run, see `doc/self_test.rst` | | logic |
+| model_access | at most 15 % | 9.1 % | 13.4 % (ss_cold) | model, terms from the extracted column |
+| predictor_heavy (stretch) | at most 20 % | 8.5 % | 14.4 % (ff_hot) | model, against the extracted column |
+| predictor_light (stretch) | 0 sites | 0 | 1 site (sf_cold), missed | model, against the extracted column |
+| bist_bench | 0 failed runs | 0 of 22 | | RTL around the macro model |
+| bist_reset | 0 bits | 0 | | RTL |
+| bist_setup_slow, bist_hold_slow | at least 0 ns | 0.299 ns, 0.244 ns | | routed logic |
+| bist_setup_fast, bist_hold_fast | at least 0 ns | 1.127 ns, 0.073 ns | | routed logic |
+| bist_route | 0 violations | 0 | | routed logic |
 
-The standby rows above were measured before the self-test logic entered the standby deck, and the function rows before the pin multiplexer entered the array deck's pin path. Their figures with the logic are in `doc/self_test.rst`.
+The critical charge is found on row 0 of the column in standby, with the wordline driver's schematic on its wordline. The column's access bench drives row 0 and row 15 through a wordline driver. signoff's own table (`build/signoff/acacia_latch/spec/table.md`) labels every transistor row of the macro's configuration "met on the schematic", although the column netlist that it simulated (`build/signoff/acacia_latch/netlists/column.spice`) is the Magic extraction. The column's own configuration labels its row "layout". The one missed row, the stretch row predictor_light, gates nothing and is listed in `signoff/pending` with its figure.
 
-The critical charge is found on row 0 of the column in standby, with the wordline driver's schematic on its wordline. The column's access bench drives row 0 and row 15 through a wordline driver. signoff's own table (`build/signoff/acacia_latch/spec/table.md`) labels every row of the macro's configuration "met on the schematic", although the column netlist that it simulated (`build/signoff/acacia_latch/netlists/column.spice`) is the Magic extraction. The column's own configuration labels its row "layout".
+Every planted fault was caught in that run, in a faults phase of 415 s for the macro and 4 s for the column. The quarter-area capacitor's copy extracted its cap_cmim as 1.58 um x 1.80 um and gave qcrit_n2 of 6.96 fC at sf_cold (below 8 fC at four corners), and the same patch on the model made the bench's own block run give qcrit_n2 of 7.65 fC, so its 8 fC strikes flipped cells and bist_bench failed. The sense-amplifier wiring slip read wrong data, so access_time counted the full 10 ns window at every corner. The March C- slip failed two coupling cases of bist_bench, and the layout slip failed the column's LVS.
 
-Both planted circuit faults were caught in that run. The quarter-area capacitor's copy extracted its cap_cmim as 1.58 um x 1.80 um and gave qcrit_n2 of 6.96 fC at sf_cold (four corners below 8 fC), and the sense-amplifier wiring slip read wrong data, so access_time counted the full 10 ns window at every corner. The layout slip failed the column's LVS. The faults phase took 136 s.
-
-The array deck took 596 to 655 s of analysis a corner (ngspice with KLU, one thread a run, the corners side by side on 8 cores), against 1381 to 1544 s for the schematic deck at a 10 ns cycle. The whole of `.ci/run` took 863 s wall and 5834 s user plus 37 s system time (98 CPU-minutes), measured with `/usr/bin/time` on the clean clone.
+The whole of `.ci/run` took 2198 s wall and 15977 s user plus 117 s system time (268 CPU-minutes) on 8 cores, measured with `/usr/bin/time` on the clean clone, which is over the budget of 30 minutes and 200 CPU-minutes. The array deck took 1240 s to 1475 s a corner of it. The same deck without the pin multiplexer, which ran 596 s to 655 s a corner in the CI run of commit 031a587, now takes about 400 s for its first 120 ns on this machine, so most of the growth comes from the machine and about a fifth from the multiplexer (`doc/failures.rst`, section 11). The overrun is listed in `signoff/pending`.
 
 ## 4. Use
 
@@ -145,7 +148,7 @@ The tests of the project's own measurements run with:
 make test
 ```
 
-`make gds` draws the column into `build/gds/column.gds`, `make signoff` runs the whole sign-off of the macro, `make sim BENCH=qcrit CORNER=ff_hot` runs one bench at one corner, `make crossings` runs the block benches at the crossing corners of `doc/crossings.rst`, and `.ci/run` is what CI runs on a clean clone. `make netlists` builds the kit-cell netlists of the self-test and pin multiplexer that the decks hold, `make bist-sequence` and `make bist-reset` run the self-test's testbenches in Icarus, and `make bist-flow` runs it through Yosys and OpenROAD. `python3 -m acacia.layout_rules build/gds/column.gds column` prints the margins of two of the kit's rules on the drawn column (the substrate-tie distance LU.b and the space beside wide lines), which CI prints too. The kit's DRC deck, run by signoff, stays the gate for those rules.
+`make gds` draws the column into `build/gds/column.gds`, `make signoff` runs the whole sign-off of the macro, `make sim BENCH=qcrit CORNER=ff_hot` runs one bench at one corner, `make crossings` runs the block benches at the crossing corners of `doc/crossings.rst`, and `.ci/run` is what CI runs on a clean clone. `make netlists` builds the kit-cell netlists of the self-test and pin multiplexer that the decks hold, `make bist-sequence` and `make bist-reset` run the self-test's testbenches in Icarus, and `make bist-flow` runs it through Yosys and OpenROAD. `make cosim` runs the whole March C- of the self-test through d_cosim and Verilator on the transistor array at tt (about 45 minutes on one core, outside CI), and `make cosim-short` its first element. `make qcrit-nocap` runs the critical-charge bench on a copy of the cell without its cap_cmim, for the datasheet's comparison, and `python3 doc/plots/plots.py --run build/signoff/acacia_latch` draws the datasheet's plots from a sign-off run. `python3 -m acacia.layout_rules build/gds/column.gds column` prints the margins of two of the kit's rules on the drawn column (the substrate-tie distance LU.b and the space beside wide lines), which CI prints too. The kit's DRC deck, run by signoff, stays the gate for those rules.
 
 ## 5. Tools
 
@@ -159,8 +162,9 @@ make test
 | GNU make | netlists, decks, the GDS, tests and sign-off |
 | Yosys 0.69 with its slang front end | the self-test and pin multiplexer in kit cells for the decks |
 | Icarus Verilog 13 | the self-test's sequence and reset testbenches |
+| Verilator | the self-test bench around the macro model, and the self-test in the co-simulation through ngspice's d_cosim |
 | OpenROAD flow at `$FLOW_HOME` | place and route of the self-test, slack at the slow and fast corners |
 
 ## 6. Documents
 
-`doc/design_review.rst` holds the review findings and what covers each, `doc/failures.rst` the failures met in design with their causes and fixes, `doc/crossings.rst` the block benches at the crossing corners, and `doc/self_test.rst` the March C- self-test, its netlists in the decks and its flow. `doc/plots/column_layout.png` is a picture of the drawn column, made from the built GDS by `doc/plots/layout.py`. What is not built or not met yet is listed in `signoff/pending`, which CI prints.
+`doc/design_review.rst` holds the review findings and what covers each, `doc/failures.rst` the failures met in design with their causes and fixes, `doc/crossings.rst` the block benches at the crossing corners, and `doc/self_test.rst` the March C- self-test, its netlists in the decks and its flow, and `doc/models.rst` the access model and the separatrix predictor. `doc/datasheet.rst` is the macro's datasheet, with the results of one CI run and its plots in `doc/plots/`, made by `doc/plots/plots.py`. `doc/plots/column_layout.png` is a picture of the drawn column, made from the built GDS by `doc/plots/layout.py`. What is not built or not met yet is listed in `signoff/pending`, which CI prints.
