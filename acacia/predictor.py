@@ -241,30 +241,6 @@ def stored_pattern():
     return [row % 2 == 1 for row in range(ROWS)]
 
 
-def standby_lines(vdd):
-    """Column in standby with its wordline drivers, pin buffers and output
-    load."""
-    wordlines = " ".join(f"wl{row}" for row in range(ROWS))
-    lines = ["* supplies",
-             f"Vvdd vdd 0 {vdd:g}",
-             "Vvss vss 0 0",
-             "Vlow low 0 0",
-             "",
-             "* pins held in standby",
-             "XBPRE pre_n low vdd vss sg13g2_buf_1",
-             "XBWE  we    low vdd vss sg13g2_buf_1",
-             "XBSAE sae   low vdd vss sg13g2_buf_1",
-             "XBDIN din   low vdd vss sg13g2_buf_1",
-             "XBWL  wlin  low vdd vss sg13g2_buf_1"]
-    lines += [f"XWLD{row} wlin wl{row} vdd vss wordline_driver" for row in range(ROWS)]
-    lines += ["",
-              "* column and output load",
-              f"XCOL {wordlines} pre_n we sae din dout bl blb vdd vss column",
-              "XFF ffq ffqn vss dout vdd vdd vss sg13g2_dfrbp_1",
-              ""]
-    return lines
-
-
 def other_cells(column, vdd, keyword):
     """.ic or .nodeset lines of every row but the struck one."""
     lines = []
@@ -302,7 +278,7 @@ def column_circuit(vdd, flat):
     """Standby column, with the stored pattern as .nodeset on every row
     but the struck one."""
     column = nodes.Column("xcol", flat)
-    return [*standby_lines(vdd), "* other cells", *other_cells(column, vdd, ".nodeset"), ""]
+    return [*qcrit.standby_lines(vdd), "* other cells", *other_cells(column, vdd, ".nodeset"), ""]
 
 
 def struck_nodes(flat):
@@ -371,7 +347,7 @@ def release_deck(preamble, vdd, flat, q, qb, window, title):
     struck_qb = column.cell(STRUCK_ROW, "qb")
     stop = window
     lines = [f"acacia_latch predictor: {title}", preamble.rstrip("\n"), ""]
-    lines += standby_lines(vdd)
+    lines += qcrit.standby_lines(vdd)
     lines += ["* set cell and stored pattern",
               f".ic v({struck_q})={q:.6g} v({struck_qb})={qb:.6g}",
               *other_cells(column, vdd, ".ic"),

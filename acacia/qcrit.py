@@ -61,24 +61,11 @@ def flipped(q, qb, vdd, q_high):
 # Deck
 # ============================================================================
 
-def deck(bench, site, netlist_copy, charge_fc, window, flat=False):
-    """Standby column with the struck cell of site, one charge, one window."""
-    vdd = bench.vdd
-    stop = SETTLE + window
-    peak = strike.peak_for_charge(charge_fc * 1e-15)
+def standby_lines(vdd):
+    """Column in standby with its wordline drivers, pin buffers and output
+    load."""
     wordlines = " ".join(f"wl{row}" for row in range(ROWS))
-    column = nodes.Column("xcol", flat)
-
-    def cell_node(row, node):
-        return f"v({column.cell(row, node)})"
-
-    lines = [f"qcrit {site.name} strike of {charge_fc:.4f} fC at {bench.corner}",
-             f'.include "{pathlib.Path(bench.header).resolve()}"',
-             f'.include "{pathlib.Path(netlist_copy).resolve()}"',
-             f".param {strike.PEAK_PARAM}={peak:.6e}",
-             f".param {strike.DELAY_PARAM}={SETTLE:g}",
-             "",
-             "* supplies",
+    lines = ["* supplies",
              f"Vvdd vdd 0 {vdd:g}",
              "Vvss vss 0 0",
              "Vlow low 0 0",
@@ -89,15 +76,33 @@ def deck(bench, site, netlist_copy, charge_fc, window, flat=False):
              "XBSAE sae   low vdd vss sg13g2_buf_1",
              "XBDIN din   low vdd vss sg13g2_buf_1",
              "XBWL  wlin  low vdd vss sg13g2_buf_1"]
-    for row in range(ROWS):
-        lines.append(f"XWLD{row} wlin wl{row} vdd vss wordline_driver")
-
+    lines += [f"XWLD{row} wlin wl{row} vdd vss wordline_driver" for row in range(ROWS)]
     lines += ["",
               "* column and output load",
               f"XCOL {wordlines} pre_n we sae din dout bl blb vdd vss column",
               "XFF ffq ffqn vss dout vdd vdd vss sg13g2_dfrbp_1",
-              "",
-              "* stored pattern"]
+              ""]
+    return lines
+
+
+def deck(bench, site, netlist_copy, charge_fc, window, flat=False):
+    """Standby column with the struck cell of site, one charge, one window."""
+    vdd = bench.vdd
+    stop = SETTLE + window
+    peak = strike.peak_for_charge(charge_fc * 1e-15)
+    column = nodes.Column("xcol", flat)
+
+    def cell_node(row, node):
+        return f"v({column.cell(row, node)})"
+
+    lines = [f"qcrit {site.name} strike of {charge_fc:.4f} fC at {bench.corner}",
+             f'.include "{pathlib.Path(bench.header).resolve()}"',
+             f'.include "{pathlib.Path(netlist_copy).resolve()}"',
+             f".param {strike.PEAK_PARAM}={peak:.6e}",
+             f".param {strike.DELAY_PARAM}={SETTLE:g}",
+             ""]
+    lines += standby_lines(vdd)
+    lines += ["* stored pattern"]
     for row, q_high in enumerate(stored_pattern(site)):
         q, qb = (vdd, 0.0) if q_high else (0.0, vdd)
         lines.append(f".ic {cell_node(row, 'q')}={q:g} {cell_node(row, 'qb')}={qb:g}")
