@@ -7,11 +7,12 @@ from acacia.ngspice import SimulationError
 
 ROWS            = 16
 SPLIT           = 0.100       # dV_sense at which sae reaches 50 %
-WINDOW          = 10e-9       # from the wordline at 50 %, past the 5 ns limit
+WINDOW          = 6e-9        # from the wordline at 50 %, past the 5 ns limit
 EDGE            = 100e-12     # source edges
 PRECHARGE_OFF   = 1.0e-9      # source centres
 WORDLINE_ON     = 1.5e-9
-STEP            = 5e-12
+PRINT_STEP      = 5e-12
+STEP            = 10e-12      # largest step; the error control takes less at the edges
 SENSE_TOLERANCE = 10e-12      # sae at 50 % against the split time
 
 # The split run fires sae only after its window, to time the sae buffer on
@@ -97,7 +98,7 @@ def deck(preamble, vdd, row, data, sense_at, title, flat=False):
     vectors = " ".join(columns(row))
     out += ["* analysis",
             f".save {vectors}",
-            f".tran {STEP:.0e} {STOP:.4e} 0 {STEP:.0e}",
+            f".tran {PRINT_STEP:.0e} {STOP:.4e} 0 {STEP:.0e}",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",

@@ -78,14 +78,15 @@ def wrapped(first, words):
     return lines + [line]
 
 
-def transient(count, ceiling=None):
+def transient(count, ceiling=None, uic=False):
     """Run through count operations and the sample after the last. The step
     is left to the error control at reltol 1e-3, which keeps the bitline
     splits within a few mV of a 50 ps ceiling at a fraction of the cost.
-    ceiling, in ns, caps the step where the error control alone stalls."""
+    ceiling, in ns, caps the step where the error control alone stalls.
+    uic starts from the .ic state without an operating point."""
     stop = count * PERIOD + PHASE
     tail = f" 0 {ceiling:g}n" if ceiling else ""
-    return [".options reltol=1e-3", f".tran 1n {stop:g}n{tail}"]
+    return [".options reltol=1e-3", f".tran 1n {stop:g}n{tail}" + (" uic" if uic else "")]
 
 
 def cell_ic(instance, row, column, value, vdd="{vdd}"):
@@ -193,13 +194,16 @@ def array_deck():
     out.append("")
     out += wrapped("Xmac", macro_pins() + ["vdd", "vss", "acacia_latch"])
     out.append("")
-    out.append("* every cell starts at 0, so the operating point has one solution")
+    out.append("* every cell starts at 0, and the first operations write every row")
     for row in range(ROWS):
         for column in range(COLUMNS):
             out.append(cell_ic("xmac", row, column, 0))
 
     out += title("Analysis")
-    out += transient(len(ops))
+    out.append("* The transient starts from the .ic state without an operating point,")
+    out.append("* whose gmin stepping with 512 .ic nodes took a tenth of the run; the")
+    out.append("* first read comes 80 ns later (doc/failures.rst, section 11).")
+    out += transient(len(ops), uic=True)
 
     out += title("Measures")
     out.append("* split of each pair as a node, because ngspice caps par() at 99 calls")

@@ -62,8 +62,14 @@ def test_dout_already_right_takes_the_window():
 
 
 def test_dout_edge_after_the_window_takes_the_window():
-    late = with_dout(read_case(), [(0, VDD), (11.5, VDD), (11.6, 0), (12, 0)])
+    # the window ends 6 ns after the wordline, at 7.1 ns
+    late = with_dout(read_case(), [(0, VDD), (7.5, VDD), (7.6, 0), (12, 0)])
     assert access.access_time(late, ROW, 0, VDD) == access.WINDOW
+
+
+def test_dout_edge_at_the_end_of_the_window_counts():
+    slow = with_dout(read_case(), [(0, VDD), (6.9, VDD), (7.0, 0), (12, 0)])
+    assert access.access_time(slow, ROW, 0, VDD) == pytest.approx(5.85e-9, abs=1e-12)
 
 
 def test_dout_that_falls_back_takes_the_window():
