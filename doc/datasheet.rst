@@ -211,7 +211,7 @@ The crossings of the passives against the transistors are in section 10.
 ==========
 
 Every figure in this datasheet comes from one CI run, ``.ci/run`` on a
-clean clone of commit 9a94437, unless its section names another run. That
+clean clone of commit 1f06689, unless its section names another run. That
 run ran ``signoff run signoff/acacia_latch.toml`` at the five corners and
 ``signoff run signoff/column.toml``. The column in every transistor figure is
 its Magic extraction (capacitance only). The row decoder, the wordline and
@@ -282,12 +282,12 @@ where the figure comes from.
    * - access_time
      - at most 5 ns
      - 0.583 ns
-     - 1.076 ns (ss_cold)
+     - 1.075 ns (ss_cold)
      - extracted column
    * - access_column (column configuration)
      - at most 5 ns at tt, ss_cold, ff_hot
      - 0.583 ns
-     - 1.076 ns (ss_cold)
+     - 1.075 ns (ss_cold)
      - extracted column
    * - read_margin, 30 seeds at tt
      - at least 200 mV
@@ -301,8 +301,8 @@ where the figure comes from.
      - extracted column
    * - model_access
      - at most 15 %
-     - 9.11 %
-     - 13.40 % (ss_cold)
+     - 9.07 %
+     - 13.29 % (ss_cold)
      - model, terms from the extracted column
    * - predictor_heavy (stretch)
      - at most 20 %
@@ -534,41 +534,41 @@ bitline is still falling when sae fires and the latch nodes lag behind it
    * - tt
      - 0.583
      - 0.530
-     - 9.11
+     - 9.07
      - 35.0
      - 53.8
      - 0.465
    * - ss_cold
-     - 1.076
+     - 1.075
      - 0.932
-     - 13.40
+     - 13.29
      - 35.1
      - 29.2
      - 0.812
    * - ff_hot
-     - 0.372
+     - 0.373
      - 0.352
-     - 5.46
+     - 5.67
      - 34.9
-     - 79.5
+     - 79.6
      - 0.308
    * - sf_cold
      - 0.788
      - 0.720
-     - 8.68
+     - 8.66
      - 35.1
      - 33.5
      - 0.615
    * - fs_hot
      - 0.759
      - 0.678
-     - 10.69
+     - 10.68
      - 35.1
      - 42.0
      - 0.595
 
 The read below is the slowest read of the access bench at ss_cold, the
-slowest corner (row 15, q = 0), from the CI run of section 5.
+slowest corner (row 0, q = 0), from the CI run of section 5.
 
 .. image:: plots/read_ss_cold.png
 

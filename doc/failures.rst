@@ -223,5 +223,41 @@ Two levers were tried on the same 120 ns: reltol 2e-3 ran 17 % faster but
 moved a bitline split by 17.7 mV, and the trapezoidal method ran 18 % faster
 but moved an sae-to-dout delay by 107 ps. Neither was taken. Removing the
 0.1 ns step ceiling of the read_mismatch deck saved 12 % and moved the margin
-by 4 mV, which was not taken either. The overrun stays listed in
-``signoff/pending`` until the benches are made cheaper.
+by 4 mV, which was not taken either. A CI run of commit d9a98f8 took 1965 s
+wall and 243 CPU-minutes, still over.
+
+Cause: two costs that no figure needed. The array deck's operating point ended
+in dynamic gmin stepping after 447 iterations (with gmin stepping turned off,
+Newton from zero gave NaN in a critical-charge deck, whose column was driven
+by a kit buffer). With the deck's 512 ``.ic`` nodes, a run of that operating
+point alone took 94 s at tt, and a profile put most of it in ngspice's own
+code rather than in the devices; the whole deck took 991 s, run alone with
+``.options acct``. The read decks of the access, model and
+self-test benches held a 5 ps largest step over 13 ns, 2600 points a run,
+though the read is over about 1.5 ns after the wordline.
+
+Fix, with what was run to check it:
+
+- The array deck starts from its ``.ic`` state with ``uic``. The tt deck of
+  the CI run was run whole both ways, alone: 991 s and 905 s, and all 1601
+  printed measures agreed within 1.2 ps and 1 uV, with the same bit errors,
+  least split (572.796 mV) and slowest sae to dout. The first read comes 80 ns
+  after the start.
+- The read decks take a 10 ps largest step and a 6 ns window past the
+  wordline, still past the 5 ns limit, so a wrong read counts 6 ns instead
+  of 10 ns. At ss_cold, the same read deck with the same sae time gave 1076.08
+  ps with 5 ps, 1075.35 ps with 10 ps and 1068.95 ps with 20 ps, and the split
+  time moved 0.6 ps with 10 ps; 20 ps was not taken. At tt the access time
+  moved from 0.5832 ns to 0.5829 ns (``signoff sim ... access --corner tt``).
+- Tried and not taken: the sparse solver (the operating point alone was
+  slower), ``noopiter`` (5 % of a critical-charge run) and a KLU run of the
+  standby deck (over ten times slower than its sparse run).
+
+The CI run of commit 1f06689 on a clean clone took 1654 s wall and 11403 s
+user plus 87 s system (191.5 CPU-minutes), with SIGNOFF PASS for both
+configurations; the access figures moved by at most 1.5 ps and model_access
+by at most 0.21 points, and every other figure was unchanged. Polling
+``/proc`` during that run put the array deck at 5228 CPU-seconds, 46 % of the
+whole, and the 30 mismatch runs at 1666 s. The margin under 200 CPU-minutes
+is 4 %, and the CI run of commit d9a98f8 ran the same array deck about a
+fifth slower, so a slower machine may still go over.

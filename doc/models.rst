@@ -267,5 +267,8 @@ one corner.
      - 148
 
 The model's own three runs take about 14 s at tt. The rest is the transistor
-read, whose eight runs each last 13 ns of simulated time because the access
-bench's window runs 10 ns past the wordline.
+read, whose eight runs each lasted 13 ns of simulated time at that commit,
+because the access bench's window ran 10 ns past the wordline. Since commit
+1f06689 the window runs 6 ns past the wordline, each read run lasts 9 ns and
+takes a 10 ps largest step instead of 5 ps (``doc/failures.rst``, section 11);
+the times above were not measured again.

@@ -100,7 +100,7 @@ The array bench reads every bit at that one sample, which lies 1.875 ns after sa
 
 ## 3. Results
 
-Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 9a94437 on 2026-12-25, which ran `signoff run signoff/acacia_latch.toml` at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and `signoff run signoff/column.toml`. The column in every transistor figure is its Magic extraction (capacitance only) from `build/gds/column.gds`. The row decoder, the wordline and control drivers, the kit's pin buffers and the synthesised self-test and pin multiplexer are simulated from their netlists. The verdicts were SIGNOFF PASS for acacia_latch and SIGNOFF PASS for column. The datasheet (`doc/datasheet.rst`) carries the same figures with more detail.
+Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 1f06689 on 2026-12-25, which ran `signoff run signoff/acacia_latch.toml` at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and `signoff run signoff/column.toml`. The column in every transistor figure is its Magic extraction (capacitance only) from `build/gds/column.gds`. The row decoder, the wordline and control drivers, the kit's pin buffers and the synthesised self-test and pin multiplexer are simulated from their netlists. The verdicts were SIGNOFF PASS for acacia_latch and SIGNOFF PASS for column. The datasheet (`doc/datasheet.rst`) carries the same figures with more detail.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -115,11 +115,11 @@ Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 9
 | qcrit_p2_typical (stretch) | at least 12 fC at tt | 19.9 fC | | extracted column |
 | standby_typical | at most 200 nA at tt | 56.3 nA (q = 1; 48.3 nA with q = 0) | | whole macro with the self-test logic, extracted columns |
 | standby_fast_hot | at most 2500 nA at ff_hot | | 2072 nA (q = 1; 1881 nA with q = 0) | whole macro with the self-test logic, extracted columns |
-| access_time | at most 5 ns | 0.583 ns | 1.076 ns (ss_cold) | extracted column |
-| access_column (column.toml) | at most 5 ns at tt, ss_cold, ff_hot | 0.583 ns | 1.076 ns (ss_cold) | extracted column |
+| access_time | at most 5 ns | 0.583 ns | 1.075 ns (ss_cold) | extracted column |
+| access_column (column.toml) | at most 5 ns at tt, ss_cold, ff_hot | 0.583 ns | 1.075 ns (ss_cold) | extracted column |
 | read_margin (30 seeds at tt) | at least 200 mV | 987 mV (worst seed, 8) | | extracted column |
 | read_errors (30 seeds at tt) | 0 bits | 0 | | extracted column |
-| model_access | at most 15 % | 9.1 % | 13.4 % (ss_cold) | model, terms from the extracted column |
+| model_access | at most 15 % | 9.1 % | 13.3 % (ss_cold) | model, terms from the extracted column |
 | predictor_heavy (stretch) | at most 20 % | 8.5 % | 14.4 % (ff_hot) | model, against the extracted column |
 | predictor_light (stretch) | 0 sites | 0 | 1 site (sf_cold), missed | model, against the extracted column |
 | bist_bench | 0 failed runs | 0 of 22 | | RTL around the macro model |
@@ -130,9 +130,9 @@ Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 9
 
 The critical charge is found on row 0 of the column in standby, with the wordline driver's schematic on its wordline. The column's access bench drives row 0 and row 15 through a wordline driver. signoff's own table (`build/signoff/acacia_latch/spec/table.md`) labels every transistor row of the macro's configuration "met on the schematic", although the column netlist that it simulated (`build/signoff/acacia_latch/netlists/column.spice`) is the Magic extraction. The column's own configuration labels its row "layout". The one missed row, the stretch row predictor_light, gates nothing and is listed in `signoff/pending` with its figure.
 
-Every planted fault was caught in that run, in a faults phase of 415 s for the macro and 4 s for the column. The quarter-area capacitor's copy extracted its cap_cmim as 1.58 um x 1.80 um and gave qcrit_n2 of 6.96 fC at sf_cold (below 8 fC at four corners), and the same patch on the model made the bench's own block run give qcrit_n2 of 7.65 fC, so its 8 fC strikes flipped cells and bist_bench failed. The sense-amplifier wiring slip read wrong data, so access_time counted the full 10 ns window at every corner. The March C- slip failed two coupling cases of bist_bench, and the layout slip failed the column's LVS.
+Every planted fault was caught in that run, in a faults phase of 267 s for the macro and 3 s for the column. The quarter-area capacitor's copy extracted its cap_cmim as 1.58 um x 1.80 um and gave qcrit_n2 of 6.96 fC at sf_cold (below 8 fC at four corners), and the same patch on the model made the bench's own block run give qcrit_n2 of 7.65 fC, so its 8 fC strikes flipped cells and bist_bench failed. The sense-amplifier wiring slip read wrong data, so access_time counted the whole 6 ns window at every corner. The March C- slip failed two coupling cases of bist_bench, and the layout slip failed the column's LVS.
 
-The whole of `.ci/run` took 2198 s wall and 15977 s user plus 117 s system time (268 CPU-minutes) on 8 cores, measured with `/usr/bin/time` on the clean clone, which is over the budget of 30 minutes and 200 CPU-minutes. The array deck took 1240 s to 1475 s a corner of it. The same deck without the pin multiplexer, which ran 596 s to 655 s a corner in the CI run of commit 031a587, now takes about 400 s for its first 120 ns on this machine, so most of the growth comes from the machine and about a fifth from the multiplexer (`doc/failures.rst`, section 11). The overrun is listed in `signoff/pending`.
+The whole of `.ci/run` took 1654 s wall and 11403 s user plus 87 s system time (191.5 CPU-minutes) on 8 cores, measured with `/usr/bin/time` on the clean clone, within the budget of 30 minutes and 200 CPU-minutes. The array deck is still most of it, 1123 s to 1277 s a corner. Two changes brought the run under the budget: the array deck starts from its `.ic` state without an operating point, and the read decks of the access, model and self-test benches take a 10 ps largest step over a 6 ns window (`doc/failures.rst`, section 11).
 
 ## 4. Use
 
