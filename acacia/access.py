@@ -51,6 +51,7 @@ def deck(preamble, vdd, row, data, sense_at, title, flat=False):
 
     out += ["* supplies and sources",
             f"Vvdd vdd 0 {vdd:g}",
+            f"Vvdda vdda 0 {vdd:g}",
             "Vvss vss 0 0",
             "Vlow low 0 0",
             step_source("Vpre", "pre_s", PRECHARGE_OFF, vdd),
@@ -73,7 +74,7 @@ def deck(preamble, vdd, row, data, sense_at, title, flat=False):
     out.append("")
 
     out += ["* column and output load",
-            f"Xcol {wordlines} pre_n we sae din dout bl blb vdd vss column",
+            f"Xcol {wordlines} pre_n we sae din dout bl blb vdda vdd vss column",
             "XFF ffq ffqn vss dout vdd vdd vss sg13g2_dfrbp_1",
             ""]
 

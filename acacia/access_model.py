@@ -69,6 +69,7 @@ def column_lines(vdd, row, data, flat, sense, wordline_on, keyword):
     wordlines = " ".join(f"wl{index}" for index in range(ROWS))
     lines = ["* supplies and sources",
              f"Vvdd vdd 0 {vdd:g}",
+             f"Vvdda vdda 0 {vdd:g}",
              "Vvss vss 0 0",
              "Vlow low 0 0",
              f"Vhigh high 0 {vdd:g}",
@@ -89,7 +90,7 @@ def column_lines(vdd, row, data, flat, sense, wordline_on, keyword):
     lines.append("")
 
     lines += ["* column and output load",
-              f"Xcol {wordlines} pre_n we sae din dout bl blb vdd vss column",
+              f"Xcol {wordlines} pre_n we sae din dout bl blb vdda vdd vss column",
               "XFF ffq ffqn vss dout vdd vdd vss sg13g2_dfrbp_1",
               ""]
 

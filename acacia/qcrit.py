@@ -67,6 +67,7 @@ def standby_lines(vdd):
     wordlines = " ".join(f"wl{row}" for row in range(ROWS))
     lines = ["* supplies",
              f"Vvdd vdd 0 {vdd:g}",
+             f"Vvdda vdda 0 {vdd:g}",
              "Vvss vss 0 0",
              "Vlow low 0 0",
              "",
@@ -79,7 +80,7 @@ def standby_lines(vdd):
     lines += [f"XWLD{row} wlin wl{row} vdd vss wordline_driver" for row in range(ROWS)]
     lines += ["",
               "* column and output load",
-              f"XCOL {wordlines} pre_n we sae din dout bl blb vdd vss column",
+              f"XCOL {wordlines} pre_n we sae din dout bl blb vdda vdd vss column",
               "XFF ffq ffqn vss dout vdd vdd vss sg13g2_dfrbp_1",
               ""]
     return lines

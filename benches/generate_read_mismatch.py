@@ -90,7 +90,7 @@ def deck():
     out += banner()
 
     out += title("Supplies and sources")
-    out += ["Vvdd vdd 0 {vdd}", "Vvss vss 0 0", ""]
+    out += ["Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdd}", "Vvss vss 0 0", ""]
     steps = source_steps()
     for name, levels in steps.items():
         out += pwl(f"S_{name}", f"{name}_s", levels)
@@ -107,7 +107,7 @@ def deck():
     out.append("XFF ffq ffqn vss dout vdd vdd vss sg13g2_dfrbp_1")
 
     out += title("Column")
-    out += wrapped("Xcol", wordlines + "pre_n we sae din dout bl blb vdd vss column".split())
+    out += wrapped("Xcol", wordlines + "pre_n we sae din dout bl blb vdda vdd vss column".split())
     out.append("")
     out.append("* checkerboard along the column")
     for row in range(ROWS):

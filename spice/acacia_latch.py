@@ -73,7 +73,7 @@ def netlist():
     controls = [f"{name}_col" for name in CONTROLS]
     for column in range(COLUMNS):
         pins = wordlines + controls + [f"din{column}", f"dout{column}",
-                            f"bl{column}", f"blb{column}", "vdd", "vss", "column"]
+                            f"bl{column}", f"blb{column}", "vdd", "vdd", "vss", "column"]
         out += wrap(pins, f"XCOL{column}")
         out.append("")
 
