@@ -38,6 +38,7 @@ proc bitcell_draw {spice} {
     set q_y      2.35
     set p_y      2.85
     set well_y   2.35
+    set well_out 0.39
 
     cellname create bitcell
     load bitcell
@@ -68,7 +69,7 @@ proc bitcell_draw {spice} {
     # Wells, ties and supplies
     # ======================================================================
 
-    draw::rect nwell 0 $well_y $width [expr {$height + 0.39}]
+    draw::rect nwell 0 $well_y $width [expr {$height + $well_out}]
     draw::rect psd $tie_x0 -0.15 $tie_x1 0.15
     draw::rect psc [expr {$tie_x0 + 0.10}] -0.08 [expr {$tie_x1 - 0.10}] 0.08
     draw::rect nsd $tie_x0 [expr {$height - 0.15}] $tie_x1 [expr {$height + 0.15}]
@@ -186,5 +187,5 @@ proc bitcell_draw {spice} {
     # labelled vss too and taken as joined when the cell is checked alone.
     draw::label vss metal6 $mid_x [expr {$height / 2.0}] 1
 
-    return [dict create height $height pins $pins]
+    return [dict create height $height pins $pins well_out $well_out]
 }

@@ -27,9 +27,10 @@ proc column_draw {spice} {
     set bl_x    0.70
     set blb_x   4.34
     set gap     0.40
-    set gap_top 0.70
+    set well_gap 1.80
 
-    # Metal4 rails, clear of the Metal4 landing of the cell's qb stack
+    # Metal4 rails, clear of the Metal4 landing of the cell's qb stack. The
+    # supply lane carries vddp below the array and vdda along it.
     set vss_x0  0.90
     set vss_x1  1.70
     set vdd_x0  3.50
@@ -72,8 +73,13 @@ proc column_draw {spice} {
 
     # Row 0 is at the top. Odd rows are flipped, so a pair shares its vss
     # edge and neighbouring pairs share their vdd edge. The end cells carry
-    # their well 0.39 um past the array, hence the wider gap below it.
+    # their well past the array, and the array's wells on vdda must stand
+    # 1.8 um (NW.b1) from the precharge's well on vddp.
+    set pre_well [expr {$base(XPRE) + [dict get $info(XPRE) well_top]}]
+    set gap_top [expr {$pre_well + $well_gap + [dict get $cell_info well_out] - $y}]
+    set gap_top [expr {ceil($gap_top * 20 - 1e-6) / 20.0}]
     set array_y [expr {$y + $gap_top}]
+    set periphery_top $y
     set array_top [expr {$array_y + $rows * $pitch}]
     lassign [dict get $cell_info pins wl] wl_layer wl_x wl_y
     for {set row 0} {$row < $rows} {incr row} {
@@ -114,9 +120,10 @@ proc column_draw {spice} {
     draw::pad via5 $vss_x [expr {$tie_y + 0.75}] 0.62
     draw::rect metal6 0 $array_top $width $top
 
-    # rails over the whole column
+    # vss over the whole column, the supply lane cut between the domains
     draw::rect metal4 $vss_x0 0 $vss_x1 [expr {$tie_y + 1.10}]
-    draw::rect metal4 $vdd_x0 0 $vdd_x1 [expr {$array_top + 0.25}]
+    draw::rect metal4 $vdd_x0 0 $vdd_x1 $periphery_top
+    draw::rect metal4 $vdd_x0 [expr {$array_y - 0.25}] $vdd_x1 [expr {$array_top + 0.25}]
 
     # A block with supply straps that join only through the rails lists
     # them all under straps, so every one gets its tap.
@@ -132,7 +139,7 @@ proc column_draw {spice} {
         }
     }
 
-    # cell edges alternate vdd (array ends) and vss
+    # cell edges alternate vdda (array ends) and vss
     for {set edge 0} {$edge <= $rows} {incr edge} {
         set y [expr {$array_y + $edge * $pitch}]
         if {$edge % 2 == 0} {
@@ -155,8 +162,10 @@ proc column_draw {spice} {
     set y [expr {$array_top - $pitch / 2.0}]
     column_port bl  metal2 $bl_x  $y
     column_port blb metal2 $blb_x $y
-    draw::label vdd metal4 $vdd_x $y 1
-    draw::label vss metal4 $vss_x $y 1
+    draw::label vdda metal4 $vdd_x $y 1
+    draw::label vss  metal4 $vss_x $y 1
+    set y [expr {$base(XWD) + [dict get $info(XWD) height] / 2.0}]
+    draw::label vddp metal4 $vdd_x $y 1
 
     return [dict create height $top width $width]
 }

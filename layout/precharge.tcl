@@ -60,7 +60,8 @@ proc precharge_draw {spice_dir} {
     # Well, ties and supply straps
     # ========================================================================
 
-    draw::rect nwell 0 $well_y $width [expr {$height - 0.40}]
+    set well_top [expr {$height - 0.40}]
+    draw::rect nwell 0 $well_y $width $well_top
 
     draw::rect psd    $tap_x0 [expr {$ptap_y - 0.15}] $tap_x1 [expr {$ptap_y + 0.15}]
     draw::rect psc    [expr {$tap_x0 + 0.10}] [expr {$ptap_y - 0.08}] \
@@ -140,5 +141,5 @@ proc precharge_draw {spice_dir} {
         draw::label $name $layer $x $y [expr {$name ne "vss"}]
     }
 
-    return [dict create height $height pins $pins]
+    return [dict create height $height pins $pins well_top $well_top]
 }
