@@ -243,7 +243,7 @@ proc sense_amp_draw {spice_dir} {
         set slot3 3.07
         set slot4 4.17
 
-        # sae lanes, one beside each bitline
+        # sae lanes, one at each side, below the bitlines' ends
         set sae_lane 1.19
 
         cellname create sense_amp
@@ -403,12 +403,11 @@ proc sense_amp_draw {spice_dir} {
         # Isolation
         # ====================================================================
 
-        set y_sae [expr {$y_p + 1.25}]
+        set y_sae [expr {$y_p + 1.175}]
         set y_iso [expr {$y_p + 1.80}]
         set y_vdd [expr {$y_p + 2.65}]
 
-        # Each device stands off its bitline so that the sae lane passes
-        # between them. One dummy between the pair serves both sides.
+        # One dummy between the pair serves both sides.
         set c_iso [expr {[device_size $devices XPIST l] / 2.0 + 0.19}]
         set w_iso [device_size $devices XPIST w]
         set l_iso [device_size $devices XPIST l]
@@ -433,13 +432,23 @@ proc sense_amp_draw {spice_dir} {
         hwire metal2 $st_iso $st_x $y_iso 0.20
         hwire metal2 $sc_iso $sc_x $y_iso 0.20
 
-        # gates straight onto the sae lanes
-        foreach {x lane} [list $iso_left $sae_lane $iso_right [expr {$width - $sae_lane}]] {
+        # Gates onto the sae lanes, which end here and join a Metal3 bar
+        # between the bitlines. The bar's pads are kept small to clear the
+        # vdd strap below and the latch-side pads above.
+        set lanes [list $sae_lane [expr {$width - $sae_lane}]]
+        foreach x [list $iso_left $iso_right] lane $lanes {
             gate $x $y_sae [expr {$y_iso + $w_iso / 2.0 + 0.18}] $l_iso
             draw::polycontact $x $y_sae
             hwire metal1 $x $lane $y_sae 0.36
             draw::pad via1 $lane $y_sae 0.20
+            vwire metal2 $lane [expr {$y_tail - 0.15}] [expr {$y_sae + 0.15}] 0.20
+            draw::pad metal2 $lane $y_sae 0.48 0.30
+            draw::pad via2   $lane $y_sae 0.20
+            draw::pad metal3 $lane $y_sae 0.30 0.26
         }
+        hwire metal3 {*}$lanes $y_sae 0.26
+        draw::pad via3 $centre $y_sae 0.20
+        set y_trunk $y_sae
 
         # dummy tied to vdd above
         draw::mos DIM sg13_lv_pmos $w_iso $l_iso $centre $y_iso
@@ -494,14 +503,15 @@ proc sense_amp_draw {spice_dir} {
         set level2 [dict get $rows level2]
         set level3 [dict get $rows level3]
 
-        # sae on level 0, joined to the lower straps by a lane on each side
+        # The sae strap on level 0 reaches the isolation bar through a
+        # Metal4 trunk on the centre line. Lanes beside the bitlines up to
+        # here coupled about 3 fF of sae into each of them.
         stack $rst_x $level0 1 3
         stack $set_x $level0 1 3
         strap $level0
         set y_sae_strap $level0
-        foreach x [list $sae_lane [expr {$width - $sae_lane}]] {
-            vwire metal2 $x [expr {$y_tail - 0.15}] [expr {$level0 + 0.19}] 0.20
-        }
+        draw::pad via3 $centre $level0 0.20
+        vwire metal4 $centre [expr {$y_trunk - 0.15}] [expr {$level0 + 0.15}] 0.30
 
         # st_n and sc_n lanes land on the B gates
         vwire metal2 $slot2 $lane_start $level2 0.20
@@ -586,8 +596,9 @@ proc sense_amp_draw {spice_dir} {
         # ====================================================================
 
         set height [expr {ceil(($top + 0.46 + 0.40) * 100.0) / 100.0}]
-        vwire metal2 $bl_x 0 $height 0.30
-        vwire metal2 $blb_x 0 $height 0.30
+        # bitlines end at the isolation devices
+        vwire metal2 $bl_x [expr {$y_iso - 0.18}] $height 0.30
+        vwire metal2 $blb_x [expr {$y_iso - 0.18}] $height 0.30
 
         draw::label bl metal2 $bl_x [expr {$height / 2.0}] 1
         draw::label blb metal2 $blb_x [expr {$height / 2.0}] 1
