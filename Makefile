@@ -97,14 +97,14 @@ test: all bist-sequence
 	$(PYTHON) -m pytest -q tests
 
 # main job: the whole array at one corner
-typical: all
+typical: all gds
 	$(SIGNOFF) sim $(CONFIG) array --corner $(CORNER) --out build/sim/array-$(CORNER)
 
 # any bench at one corner, e.g. make sim BENCH=qcrit CORNER=ff_hot
-sim: all
+sim: all gds
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
 
-signoff: all
+signoff: all gds
 	$(SIGNOFF) run $(CONFIG)
 
 # ============================================================================
@@ -116,7 +116,7 @@ CROSSING_BENCHES := qcrit access read_mismatch standby
 JOBS             ?= 2
 
 # every block's shortest bench at every crossing, one run folder each
-crossings: all
+crossings: all gds
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	    echo "$$bench $$corner"; done; done | \
