@@ -261,3 +261,33 @@ by at most 0.21 points, and every other figure was unchanged. Polling
 whole, and the 30 mismatch runs at 1666 s. The margin under 200 CPU-minutes
 is 4 %, and the CI run of commit d9a98f8 ran the same array deck about a
 fifth slower, so a slower machine may still go over.
+
+12. Skewed sae coupling in the redrawn sense amplifier
+======================================================
+
+The drawn column had its sae lanes on Metal2 beside the bitlines, 0.24 um
+away over 15.5 um, which coupled 3.14 fF of sae into each bitline and lifted
+the high bitline by about 150 mV above vdd at ss_cold as sae rose. The first
+redraw took sae from the strap to the tail through a Metal4 trunk on the
+centre line and a Metal3 bar across the tail. The extraction then gave
+0.377 fF from sae to st and 0.258 fF to sc, against 0.772 fF and 0.770 fF
+before, so every sae edge would have kicked the latch to one side. The bar
+lay 0.45 um from the lower st crossing and 1.05 um from the lower sc
+crossing, which the common-centroid pattern puts at different heights. A
+Metal2 bar with a Metal3 landing for the trunk still gave 0.348 fF and
+0.277 fF.
+
+Cause: any sae shape between the two lower crossings sees st and sc at
+different distances. Fix: the lanes stay below the isolation gates, where
+the bitlines no longer run because they now end at the isolation devices,
+and the trunk starts at a Metal3 bar over the isolation gates, above every
+latch crossing. The extraction gives 0.581 fF to st and 0.580 fF to sc, and
+0.133 fF from sae to each bitline (``signoff run signoff/column.toml --only
+drc,lvs,pex``). In the read decks of the access bench at ss_cold the high
+bitline now rises at most 32 mV above vdd at sae, against 154 mV before.
+
+The first version of that bar also failed DRC. Its 0.30 um Metal2 pads were
+under the 0.144 um2 of M2.d, and the bar lay 0.22 um from the 0.50 um vdd
+strap of the latch pMOS, where M3.e asks 0.24 um over a run above 1 um. The
+pads are now 0.48 um by 0.30 um, and the bar is 0.26 um wide at 1.175 um
+above the latch pMOS row.
