@@ -22,21 +22,21 @@ proc column_tap {x y} {
 }
 
 proc column_draw {spice} {
-    set width   5.04
-    set rows    16
-    set bl_x    0.70
-    set blb_x   4.34
-    set gap     0.40
+    set width    5.04
+    set rows     16
+    set bl_x     0.70
+    set blb_x    4.34
+    set gap      0.40
     set well_gap 1.80
 
     # Metal4 rails, clear of the Metal4 landing of the cell's qb stack. The
     # supply lane carries vddp below the array and vdda along it.
-    set vss_x0  0.90
-    set vss_x1  1.70
-    set vdd_x0  3.50
-    set vdd_x1  4.30
-    set vss_x   [expr {($vss_x0 + $vss_x1) / 2.0}]
-    set vdd_x   [expr {($vdd_x0 + $vdd_x1) / 2.0}]
+    set vss_x0   0.90
+    set vss_x1   1.70
+    set vdd_x0   3.50
+    set vdd_x1   4.30
+    set vss_x    [expr {($vss_x0 + $vss_x1) / 2.0}]
+    set vdd_x    [expr {($vdd_x0 + $vdd_x1) / 2.0}]
 
     # ======================================================================
     # Blocks

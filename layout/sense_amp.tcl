@@ -446,6 +446,8 @@ proc sense_amp_draw {spice_dir} {
             draw::pad via2   $lane $y_sae 0.20
             draw::pad metal3 $lane $y_sae 0.30 0.26
         }
+        # The sae trunk starts here, above the latch crossings, because a
+        # sae shape between the lower crossings lies nearer st than sc.
         hwire metal3 {*}$lanes $y_sae 0.26
         draw::pad via3 $centre $y_sae 0.20
         set y_trunk $y_sae
@@ -504,8 +506,8 @@ proc sense_amp_draw {spice_dir} {
         set level3 [dict get $rows level3]
 
         # The sae strap on level 0 reaches the isolation bar through a
-        # Metal4 trunk on the centre line. Lanes beside the bitlines up to
-        # here coupled about 3 fF of sae into each of them.
+        # Metal4 trunk on the centre line, so that no sae wire runs beside
+        # a bitline and kicks it as sae rises.
         stack $rst_x $level0 1 3
         stack $set_x $level0 1 3
         strap $level0
