@@ -15,6 +15,7 @@ FALL        = 15e-12            # s
 
 STRUCK_CELL = "bitcell_struck"
 STRIKE_NAME = "Istrike"
+CELL_SUPPLY = "vdda"
 PEAK_PARAM  = "strike_peak"
 DELAY_PARAM = "strike_delay"
 
@@ -41,6 +42,26 @@ def exp_source(t, i1, i2, td1, tau1, td2, tau2):
 def source_arguments(peak, delay, rise=RISE, fall=FALL):
     """EXP arguments (i1 i2 td1 tau1 td2 tau2) of a strike at delay."""
     return (0.0, peak, delay, rise, delay, fall)
+
+
+def peak_text(peak):
+    """The one format of a peak, in .param lines and in alter commands, so
+    that a session and a batch run see the same number."""
+    return f"{peak:.6e}"
+
+
+def alter_command(device, peak, delay):
+    """ngspice command that sets the strike source's EXP arguments."""
+    values = [peak_text(peak) if index == 1 else f"{value:g}"
+              for index, value in enumerate(source_arguments(peak, delay))]
+    return f"alter @{device}[exp] = [ {' '.join(values)} ]"
+
+
+def source_device(column, flat, row=0):
+    """ngspice's name of the strike source in a column instance: in the
+    struck cell of the schematic, or in the body of the flat column."""
+    path = [column.lower()] if flat else [column.lower(), nodes.cell_instance(row)]
+    return ".".join(["i", *path, STRIKE_NAME.lower()])
 
 
 # ============================================================================
@@ -122,8 +143,13 @@ def _struck_flat(text, site, row, parent):
     start, end = nodes.subckt_span(lines, parent)
     column = nodes.Column("", flat=True)
     rename = {node: column.local(nodes.cell_instance(row), node) for node in ("q", "qb")}
-    line = strike_line(site, rename)
     known = nodes.body_nodes(lines, (start, end))
+    # The cells' supply is vdda once the column has split supplies, and a
+    # P-site strike must come from it, never from the periphery's vddp.
+    ports = [name.lower() for name in lines[start].split()[2:]]
+    if CELL_SUPPLY in ports:
+        rename["vdd"] = CELL_SUPPLY
+    line = strike_line(site, rename)
     for node in line.split()[1:3]:
         if node not in known:
             raise SimulationError(f"{parent} has no net {node}")

@@ -7,7 +7,7 @@ import concurrent.futures
 import sys
 import threading
 
-from acacia import qcrit, strike
+from acacia import qcrit, retention, strike
 from acacia.ngspice import Bench, SimulationError
 
 WORKERS = 2
@@ -21,18 +21,33 @@ def main(environ=None, arguments=()):
     parser = argparse.ArgumentParser()
     parser.add_argument("--estimate", type=float,
                         help="first estimate in fC, for a cell without its cap_cmim")
+    sleep = parser.add_mutually_exclusive_group()
+    sleep.add_argument("--retention", action="store_true",
+                       help="deep sleep with vdda at the low end of V_RET")
+    sleep.add_argument("--vdda", type=float,
+                       help="deep sleep with vdda at this level in V")
     options = parser.parse_args(arguments)
     if options.estimate is not None and not options.estimate > 0:
         parser.error("--estimate must be positive")
+    if options.vdda is not None and not 0 < options.vdda < 2:
+        parser.error("--vdda must lie between 0 and 2 V")
     bench = Bench(environ)
-    progress(f"qcrit: corner {bench.corner}, vdd {bench.vdd:g} V, {bench.temp:g} C, "
-             f"row {qcrit.STRUCK_ROW} struck")
+    if options.retention:
+        supplies = qcrit.sleeping(retention.low_end())
+    elif options.vdda is not None:
+        supplies = qcrit.sleeping(options.vdda)
+    else:
+        supplies = qcrit.standby(bench.vdd)
+    mode = ("deep sleep, periphery off, bitlines at 0 V" if supplies.bitlines_low
+            else "standby")
+    progress(f"qcrit: corner {bench.corner}, vdd {bench.vdd:g} V, vdda {supplies.cells:g} V, "
+             f"{bench.temp:g} C, {mode}, row {qcrit.STRUCK_ROW} struck")
     stop = threading.Event()
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {site.name: pool.submit(qcrit.search_site, bench, site,
                                           bench.folder / site.name, progress, stop,
-                                          options.estimate)
+                                          options.estimate, supplies)
                    for site in strike.SITES}
         try:
             charges = {name: future.result() for name, future in futures.items()}

@@ -12,7 +12,7 @@ import types
 
 import pytest
 
-from acacia import ngspice, qcrit, strike
+from acacia import ngspice, qcrit, session, strike
 
 ROOT = pathlib.Path(__file__).parent.parent
 NETLIST = ROOT / "tests" / "cases" / "qcrit_cells.spice"
@@ -48,21 +48,63 @@ def charge_of(deck):
     return peak * 13e-12 * 1e15
 
 
-def threshold_simulator(thresholds, calls=None):
-    """Stand-in for ngspice.run: the cell flips above a charge per site."""
-    def run(deck, folder, name):
-        site = pathlib.Path(folder).name
-        if calls is not None:
-            calls.append((site, deck))
+def altered_charge(commands):
+    """Charge in fC set by the alter command of one strike."""
+    line = next(line for line in commands if line.startswith("alter "))
+    values = re.search(r"\[ (.*) \]", line).group(1).split()
+    return float(values[1]) * 13e-12 * 1e15
+
+
+def window_of(commands):
+    line = next(line for line in commands if line.startswith("tran "))
+    return float(line.split()[2])
+
+
+class FakeSession:
+    """Stand-in for an ngspice session: answer(site, commands) gives the
+    measures of one strike. Every deck and batch of commands is kept."""
+    answer = None
+    started = []
+
+    def __init__(self, deck, folder, name, **options):
+        self.site = pathlib.Path(folder).name
+        self.deck = deck
+        self.batches = []
+        self.closed = False
+        FakeSession.started.append(self)
+
+    def command(self, commands, expected):
+        self.batches.append(list(commands))
+        values = type(self).answer(self.site, commands)
+        assert sorted(values) == sorted(expected)
+        return values
+
+    def close(self):
+        self.closed = True
+
+    def kill(self):
+        self.closed = True
+
+
+@pytest.fixture
+def fake_session(monkeypatch):
+    FakeSession.started = []
+    monkeypatch.setattr(session, "Session", FakeSession)
+    return FakeSession
+
+
+def threshold_answer(thresholds, level=VDD):
+    """The cell flips at or above a charge per site."""
+    def answer(site, commands):
         q_high = strike.site_by_name(site).q_high
-        flips = charge_of(deck) >= thresholds[site]
+        flips = altered_charge(commands) >= thresholds[site]
         q_end = q_high != flips
-        state = {True: (VDD, 0.0), False: (0.0, VDD)}
+        state = {True: (level, 0.0), False: (0.0, level)}
         q_before, qb_before = state[q_high]
         q_after, qb_after = state[q_end]
         return {"q_before": q_before, "qb_before": qb_before,
                 "q_end": q_after, "qb_end": qb_after}
-    return run
+    return answer
 
 
 # ============================================================================
@@ -245,13 +287,63 @@ def test_deck_other_cells_keep_pattern(tmp_path):
 
 
 # ============================================================================
+# Strike commands
+# ============================================================================
+
+@pytest.mark.parametrize("flat, device", [(False, "i.xcol.xc0.istrike"),
+                                          (True, "i.xcol.istrike")])
+def test_session_commands_alter_the_peak_and_rerun(tmp_path, fake_session, flat, device):
+    fake_session.answer = threshold_answer({"n2": 12.3})
+    bench = fake_bench(tmp_path)
+    site = strike.site_by_name("n2")
+    copy = strike.write_struck_netlist(NETLIST, tmp_path, site)
+    runner = qcrit.StrikeSession(bench, site, tmp_path / "n2", copy, flat)
+    runner.strike(10.0, 4e-9)
+    runner.strike(20.0, 16e-9)
+
+    commands = fake_session.started[0].batches
+    assert [altered_charge(batch) for batch in commands] == pytest.approx([10.0, 20.0], rel=1e-5)
+    assert all(batch[0].startswith(f"alter @{device}[exp] = [ 0 ") for batch in commands)
+    assert [window_of(batch) for batch in commands] == pytest.approx([5.1e-9, 17.1e-9])
+    assert all(batch[-1] == "destroy all" for batch in commands)
+    node = "xcol.xc0_q" if flat else "xcol.xc0.q"
+    assert f"meas tran q_end     find v({node})  at=5e-09" in commands[0]
+
+
+def test_session_deck_has_no_analysis(tmp_path, fake_session):
+    fake_session.answer = threshold_answer({"n1": 1e9})
+    bench = fake_bench(tmp_path)
+    site = strike.site_by_name("n1")
+    copy = strike.write_struck_netlist(NETLIST, tmp_path, site)
+    qcrit.StrikeSession(bench, site, tmp_path / "n1", copy)
+    deck = fake_session.started[0].deck
+    assert not re.search(r"^\.(tran|meas)", deck, re.M)
+    assert deck.rstrip().endswith(".end")
+    assert len(re.findall(r"^\.ic ", deck, re.M)) == 16
+
+
+def test_session_and_batch_decks_hold_one_circuit(tmp_path, fake_session):
+    fake_session.answer = threshold_answer({"p1": 1e9})
+    bench = fake_bench(tmp_path)
+    site = strike.site_by_name("p1")
+    copy = strike.write_struck_netlist(NETLIST, tmp_path, site)
+    qcrit.StrikeSession(bench, site, tmp_path / "p1", copy)
+    analysis = re.compile(r"\.(tran|meas|param strike_peak|end$)|\*|$")
+
+    def circuit(deck):
+        return [line for line in deck.splitlines()[1:] if not analysis.match(line)]
+    batch = circuit(qcrit.deck(bench, site, copy, 37.0, 4e-9))
+    assert batch == circuit(fake_session.started[0].deck)
+    assert len(batch) > 40
+
+
+# ============================================================================
 # Runs on a stand-in simulator
 # ============================================================================
 
-def test_search_finds_thresholds(tmp_path, monkeypatch):
+def test_search_finds_thresholds(tmp_path, fake_session):
     thresholds = {"n1": 1e9, "p1": 5.96, "n2": 12.3, "p2": 0.02}
-    calls = []
-    monkeypatch.setattr(ngspice, "run", threshold_simulator(thresholds, calls))
+    fake_session.answer = threshold_answer(thresholds)
     bench = fake_bench(tmp_path)
     original = NETLIST.read_text()
 
@@ -267,50 +359,98 @@ def test_search_finds_thresholds(tmp_path, monkeypatch):
         copy = tmp_path / site.name / f"cells_{site.name}.spice"
         assert strike.find_strikes(copy.read_text()) == \
             [(strike.STRUCK_CELL, site.source_from, site.source_to)]
-    assert all(strike.STRIKE_NAME not in deck for _, deck in calls)
+    # one session a site, each closed, none carrying the source itself
+    assert [started.site for started in fake_session.started] == ["n1", "p1", "n2", "p2"]
+    assert all(started.closed for started in fake_session.started)
+    assert all(strike.STRIKE_NAME not in started.deck for started in fake_session.started)
+    assert len(fake_session.started[0].batches) == 1
 
 
-def test_state_lost_before_strike_raises(tmp_path, monkeypatch):
-    monkeypatch.setattr(ngspice, "run", lambda deck, folder, name: {
-        "q_before": 0.0, "qb_before": VDD, "q_end": 0.0, "qb_end": VDD})
+def test_state_lost_before_strike_raises(tmp_path, fake_session):
+    fake_session.answer = lambda site, commands: {
+        "q_before": 0.0, "qb_before": VDD, "q_end": 0.0, "qb_end": VDD}
     with pytest.raises(ngspice.SimulationError, match="before the strike"):
         qcrit.search_site(fake_bench(tmp_path), strike.site_by_name("n1"), tmp_path / "n1")
+    assert fake_session.started[0].closed
 
 
-def test_undecided_end_is_run_long_then_raises(tmp_path, monkeypatch):
-    names = []
-
-    def run(deck, folder, name):
-        names.append(name)
-        return {"q_before": VDD, "qb_before": 0.0, "q_end": 0.6, "qb_end": 0.61}
-    monkeypatch.setattr(ngspice, "run", run)
-    with pytest.raises(qcrit.Undecided):
-        qcrit.search_site(fake_bench(tmp_path), strike.site_by_name("n1"), tmp_path / "n1")
-    assert names == ["strike_00", "strike_00_long1"]
-
-
-def test_undecided_end_settled_by_long_run(tmp_path, monkeypatch):
+def test_undecided_end_is_run_long_then_raises(tmp_path, fake_session):
     windows = []
 
-    def run(deck, folder, name):
-        stop = float(re.search(r"^\.tran \S+ (\S+)", deck, re.M).group(1))
-        windows.append(stop)
+    def answer(site, commands):
+        windows.append(window_of(commands))
+        return {"q_before": VDD, "qb_before": 0.0, "q_end": 0.6, "qb_end": 0.61}
+    fake_session.answer = answer
+    with pytest.raises(qcrit.Undecided):
+        qcrit.search_site(fake_bench(tmp_path), strike.site_by_name("n1"), tmp_path / "n1")
+    assert windows == pytest.approx([5.1e-9, 17.1e-9])
+
+
+def test_undecided_end_settled_by_long_run(tmp_path, fake_session):
+    windows = []
+
+    def answer(site, commands):
+        windows.append(window_of(commands))
         end = (0.6, 0.6) if len(windows) == 1 else (0.0, VDD)
         return {"q_before": VDD, "qb_before": 0.0, "q_end": end[0], "qb_end": end[1]}
-    monkeypatch.setattr(ngspice, "run", run)
+    fake_session.answer = answer
     bench = fake_bench(tmp_path)
     copy = strike.write_struck_netlist(NETLIST, tmp_path, strike.SITES[0])
-    assert qcrit.strike_flips(bench, strike.SITES[0], tmp_path, copy, 50.0, 0)
+    runner = qcrit.StrikeSession(bench, strike.SITES[0], tmp_path, copy)
+    assert qcrit.strike_flips(runner, strike.SITES[0], 50.0)
     assert windows[1] > windows[0]
+
+
+def test_session_error_fails_the_search(tmp_path, fake_session):
+    def answer(site, commands):
+        raise ngspice.SimulationError("ngspice ended with -9 in the middle of a run")
+    fake_session.answer = answer
+    with pytest.raises(ngspice.SimulationError, match="middle of a run"):
+        qcrit.search_site(fake_bench(tmp_path), strike.site_by_name("n2"), tmp_path / "n2")
+    assert fake_session.started[0].closed
+
+
+# ============================================================================
+# Deep sleep
+# ============================================================================
+
+def test_sleeping_column_has_periphery_off_and_bitlines_low():
+    lines = qcrit.column_lines(qcrit.sleeping(0.9975))
+    assert "Vvdd vdd 0 0" in lines
+    assert "Vvdda vdda 0 0.9975" in lines
+    assert ".ic v(bl)=0 v(blb)=0" in lines
+    standby = qcrit.standby_lines(1.2)
+    assert "Vvdd vdd 0 1.2" in standby and "Vvdda vdda 0 1.2" in standby
+    assert not any(line.startswith(".ic") for line in standby)
+
+
+def test_sleeping_level_must_be_positive():
+    for level in (0.0, -1.0):
+        with pytest.raises(ValueError):
+            qcrit.sleeping(level)
+
+
+def test_sleeping_pattern_and_decision_use_vdda(tmp_path, fake_session):
+    level = 0.9
+    # a flip judged against the corner's 1.2 V would read 0.9 V as undecided
+    fake_session.answer = threshold_answer({"p2": 7.7}, level=level)
+    bench = fake_bench(tmp_path)
+    site = strike.site_by_name("p2")
+    found = qcrit.search_site(bench, site, tmp_path / "p2", supplies=qcrit.sleeping(level))
+    assert 7.7 <= found <= 7.8
+    deck = fake_session.started[0].deck
+    assert ".ic v(xcol.xc0.q)=0.9 v(xcol.xc0.qb)=0" in deck
+    # first strike at C2 vdda / 2
+    first = altered_charge(fake_session.started[0].batches[0])
+    assert first == pytest.approx(qcrit.first_estimate(17.064e-15, level), rel=1e-5)
 
 
 # ============================================================================
 # Bench
 # ============================================================================
 
-def test_bench_prints_four_figures(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(ngspice, "run", threshold_simulator(
-        {"n1": 1e9, "p1": 5.96, "n2": 12.3, "p2": 15.9}))
+def test_bench_prints_four_figures(tmp_path, fake_session, capsys):
+    fake_session.answer = threshold_answer({"n1": 1e9, "p1": 5.96, "n2": 12.3, "p2": 15.9})
     load_bench_script().main(environment(tmp_path))
     out = capsys.readouterr().out
     figures = re.findall(r"^(\w+) = (\S+)$", out, re.M)
@@ -320,14 +460,13 @@ def test_bench_prints_four_figures(tmp_path, monkeypatch, capsys):
     assert len(re.findall(r"\w+\s*=", out)) == 4
 
 
-def test_given_estimate_starts_the_search(tmp_path, monkeypatch):
+def test_given_estimate_starts_the_search(tmp_path, fake_session):
     charges = []
 
-    def run(deck, folder, name):
-        peak = float(re.search(r"strike_peak=(\S+)", deck).group(1))
-        charges.append(peak)
+    def answer(site, commands):
+        charges.append(altered_charge(commands))
         return {"q_before": 0.0, "qb_before": VDD, "q_end": VDD, "qb_end": 0.0}
-    monkeypatch.setattr(ngspice, "run", run)
+    fake_session.answer = answer
     site = strike.site_by_name("n2")
     qcrit.search_site(fake_bench(tmp_path), site, tmp_path / "a", estimate=1.0)
     first_given = charges[0]
@@ -343,10 +482,30 @@ def test_bench_refuses_a_non_positive_estimate(tmp_path, value):
         load_bench_script().main(environment(tmp_path), ["--estimate", value])
 
 
-def test_bench_prints_nothing_on_failure(tmp_path, monkeypatch, capsys):
-    def run(deck, folder, name):
+@pytest.mark.parametrize("arguments", [["--vdda", "0"], ["--vdda", "-0.9"], ["--vdda", "12"],
+                                       ["--vdda", "0.9", "--retention"]])
+def test_bench_refuses_a_bad_sleep_level(tmp_path, arguments):
+    with pytest.raises(SystemExit):
+        load_bench_script().main(environment(tmp_path), arguments)
+
+
+def test_retention_bench_strikes_at_the_low_end(tmp_path, fake_session, capsys):
+    from acacia import retention
+    level = retention.low_end()
+    fake_session.answer = threshold_answer({"n1": 1e9, "p1": 30.0, "n2": 9.1, "p2": 10.4},
+                                           level=level)
+    load_bench_script().main(environment(tmp_path), ["--retention"])
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    assert 9.1 <= float(figures["qcrit_n2_fc"]) <= 9.2
+    assert 30.0 <= float(figures["qcrit_p1_fc"]) <= 30.1
+    deck = fake_session.started[0].deck
+    assert f"Vvdda vdda 0 {level:g}" in deck and "Vvdd vdd 0 0" in deck
+
+
+def test_bench_prints_nothing_on_failure(tmp_path, fake_session, capsys):
+    def answer(site, commands):
         raise ngspice.SimulationError("timestep too small")
-    monkeypatch.setattr(ngspice, "run", run)
+    fake_session.answer = answer
     with pytest.raises(ngspice.SimulationError):
         load_bench_script().main(environment(tmp_path))
     assert "=" not in capsys.readouterr().out

@@ -192,3 +192,44 @@ def test_missing_netlist_fails(tmp_path):
 def test_garbled_netlist_fails(damage, message):
     with pytest.raises(ngspice.SimulationError, match=message):
         strike.struck_netlist(damage(NETLIST.read_text()), strike.site_by_name("n2"))
+
+
+# ============================================================================
+# Session commands
+# ============================================================================
+
+def test_alter_command_carries_the_charge():
+    peak = strike.peak_for_charge(20e-15)
+    line = strike.alter_command("i.xcol.xc0.istrike", peak, 1e-9)
+    assert line.startswith("alter @i.xcol.xc0.istrike[exp] = [ ")
+    values = [float(value) for value in line.split("[ ")[1].rstrip(" ]").split()]
+    assert values == [0.0, float(strike.peak_text(peak)), 1e-9, 2e-12, 1e-9, 15e-12]
+    assert integrate_fc(values) == pytest.approx(20.0, rel=1e-4)
+
+
+def test_alter_and_param_give_one_number():
+    peak = strike.peak_for_charge(14.0778e-15)
+    line = strike.alter_command("i.xcol.istrike", peak, 1e-9)
+    assert f" {strike.peak_text(peak)} " in line
+    assert float(strike.peak_text(peak)) == pytest.approx(peak, rel=1e-6)
+
+
+def test_source_device_in_both_netlists():
+    assert strike.source_device("XCOL", flat=False) == "i.xcol.xc0.istrike"
+    assert strike.source_device("xcol", flat=False, row=5) == "i.xcol.xc5.istrike"
+    assert strike.source_device("xcol", flat=True) == "i.xcol.istrike"
+
+
+@pytest.mark.parametrize("name, plus, minus", [
+    ("n1", "xc0_q", "vss"), ("p1", "vdda", "xc0_q"),
+    ("n2", "xc0_qb", "vss"), ("p2", "vdda", "xc0_qb"),
+])
+def test_flat_strike_on_split_supplies_comes_from_vdda(name, plus, minus):
+    # the column with its cells on vdda and its periphery on vddp
+    text = (CASES / "column_flat.spice").read_text()
+    text = text.replace("+ pre_n we sae din dout bl blb vdd vss",
+                        "+ pre_n we sae din dout bl blb vdda vddp vss")
+    text = text.replace(" vdd vdd sg13_lv_pmos", " vdda vdda sg13_lv_pmos")
+    assert "vdda" in text
+    struck = strike.struck_netlist(text, strike.site_by_name(name))
+    assert strike.find_strikes(struck) == [("column", plus, minus)]
