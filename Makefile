@@ -186,3 +186,64 @@ cosim-short: all gds build/cosim/acacia_cosim.so
 
 clean:
 	rm -rf build
+
+# ============================================================================
+# Retention level, outside CI
+# ============================================================================
+
+# Both searches run on the schematic column until the column with its vdda
+# and vddp ports is drawn; RETENTION_VIEW= then takes its extraction. Each
+# record in doc/ holds the commands, exit codes and CPU times of the runs
+# and the figures read from them.
+RETENTION      := retention/retention.toml
+RETENTION_OUT  := build/retention
+RETENTION_VIEW ?= --schematic
+SLEEP_LEVELS   ?= 0.8,0.85,0.9,0.95,0.975,1.0,1.025,1.05,1.075,1.1,1.2
+NOTHING        :=
+COMMA          := ,
+CORNER_LIST    := $(subst $(NOTHING) $(NOTHING),$(COMMA),$(CORNERS))
+
+.PHONY: drv qcrit-vdda
+
+all: benches/hold.sp benches/drv.sp
+
+GENERATED += benches/hold.sp benches/drv.sp
+
+benches/hold.sp benches/drv.sp &: benches/generate_hold.py acacia/retention.py
+	$(PYTHON) benches/generate_hold.py
+
+# 30 seeds at each corner, two runs at a time
+drv: all
+	mkdir -p $(RETENTION_OUT)
+	{ echo "command: make drv"; echo "started: $$(date -u)"; } > $(RETENTION_OUT)/drv.log
+	for corner in $(CORNERS); do \
+	    echo "run: $(SIGNOFF) sim $(RETENTION) drv --corner $$corner $(RETENTION_VIEW) --samples 30 -j $(JOBS)" \
+	        >> $(RETENTION_OUT)/drv.log; \
+	    /usr/bin/time -f "time: user %U s, system %S s, wall %e s" -a -o $(RETENTION_OUT)/drv.log \
+	        $(SIGNOFF) sim $(RETENTION) drv --corner $$corner $(RETENTION_VIEW) --samples 30 \
+	        -j $(JOBS) --out $(RETENTION_OUT)/drv-$$corner > $(RETENTION_OUT)/drv-$$corner.log 2>&1; \
+	    echo "exit: $$? at $$corner" >> $(RETENTION_OUT)/drv.log; done
+	$(PYTHON) -m acacia.retention_search drv --corners $(CORNER_LIST) \
+	    $(CORNERS:%=$(RETENTION_OUT)/drv-%) > $(RETENTION_OUT)/drv.figures
+	{ cat $(RETENTION_OUT)/drv.log; echo "finished: $$(date -u)"; echo; \
+	  cat $(RETENTION_OUT)/drv.figures; } > doc/retention_drv.txt
+	cat doc/retention_drv.txt
+
+# The qcrit bench searches two sites at a time, so the levels of a corner
+# run one after another.
+qcrit-vdda: all
+	mkdir -p $(RETENTION_OUT)
+	{ echo "command: make qcrit-vdda"; echo "started: $$(date -u)"; } > $(RETENTION_OUT)/qcrit.log
+	for corner in $(CORNERS); do \
+	    echo "run: $(SIGNOFF) sim $(RETENTION) qcrit_sleep --corner $$corner $(RETENTION_VIEW) --at vdd=$(SLEEP_LEVELS) -j 1" \
+	        >> $(RETENTION_OUT)/qcrit.log; \
+	    /usr/bin/time -f "time: user %U s, system %S s, wall %e s" -a -o $(RETENTION_OUT)/qcrit.log \
+	        $(SIGNOFF) sim $(RETENTION) qcrit_sleep --corner $$corner $(RETENTION_VIEW) \
+	        --at vdd=$(SLEEP_LEVELS) -j 1 --out $(RETENTION_OUT)/qcrit-$$corner \
+	        > $(RETENTION_OUT)/qcrit-$$corner.log 2>&1; \
+	    echo "exit: $$? at $$corner" >> $(RETENTION_OUT)/qcrit.log; done
+	$(PYTHON) -m acacia.retention_search qcrit --corners $(CORNER_LIST) \
+	    $(CORNERS:%=$(RETENTION_OUT)/qcrit-%) > $(RETENTION_OUT)/qcrit.figures
+	{ cat $(RETENTION_OUT)/qcrit.log; echo "finished: $$(date -u)"; echo; \
+	  cat $(RETENTION_OUT)/qcrit.figures; } > doc/retention_qcrit.txt
+	cat doc/retention_qcrit.txt

@@ -26,6 +26,8 @@ def main(environ=None, arguments=()):
                        help="deep sleep with vdda at the low end of V_RET")
     sleep.add_argument("--vdda", type=float,
                        help="deep sleep with vdda at this level in V")
+    sleep.add_argument("--sleep", action="store_true",
+                       help="deep sleep with vdda at the corner's supply")
     options = parser.parse_args(arguments)
     if options.estimate is not None and not options.estimate > 0:
         parser.error("--estimate must be positive")
@@ -36,6 +38,8 @@ def main(environ=None, arguments=()):
         supplies = qcrit.sleeping(retention.low_end())
     elif options.vdda is not None:
         supplies = qcrit.sleeping(options.vdda)
+    elif options.sleep:
+        supplies = qcrit.sleeping(bench.vdd)
     else:
         supplies = qcrit.standby(bench.vdd)
     mode = ("deep sleep, periphery off, bitlines at 0 V" if supplies.bitlines_low

@@ -529,3 +529,13 @@ def test_bench_script_exits_nonzero_without_environment(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+def test_sleep_bench_takes_vdda_from_the_corner(tmp_path, fake_session, capsys):
+    fake_session.answer = threshold_answer({"n1": 1e9, "p1": 8.8, "n2": 9.1, "p2": 10.4},
+                                           level=0.95)
+    load_bench_script().main(environment(tmp_path, SIGNOFF_VDD="0.95"), ["--sleep"])
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    assert 8.8 <= float(figures["qcrit_p1_fc"]) <= 8.9
+    deck = fake_session.started[0].deck
+    assert "Vvdda vdda 0 0.95" in deck and "Vvdd vdd 0 0" in deck
