@@ -214,36 +214,44 @@ benches/hold.sp benches/drv.sp &: benches/generate_hold.py acacia/retention.py
 
 # 30 seeds at each corner, two runs at a time
 drv: all
-	mkdir -p $(RETENTION_OUT)
+	mkdir -p $(RETENTION_OUT)/logs
 	{ echo "command: make drv"; echo "started: $$(date -u)"; } > $(RETENTION_OUT)/drv.log
 	for corner in $(CORNERS); do \
 	    echo "run: $(SIGNOFF) sim $(RETENTION) drv --corner $$corner $(RETENTION_VIEW) --samples 30 -j $(JOBS)" \
 	        >> $(RETENTION_OUT)/drv.log; \
 	    /usr/bin/time -f "time: user %U s, system %S s, wall %e s" -a -o $(RETENTION_OUT)/drv.log \
 	        $(SIGNOFF) sim $(RETENTION) drv --corner $$corner $(RETENTION_VIEW) --samples 30 \
-	        -j $(JOBS) --out $(RETENTION_OUT)/drv-$$corner > $(RETENTION_OUT)/drv-$$corner.log 2>&1; \
+	        -j $(JOBS) --out $(RETENTION_OUT)/drv-$$corner > $(RETENTION_OUT)/logs/drv-$$corner.log 2>&1; \
 	    echo "exit: $$? at $$corner" >> $(RETENTION_OUT)/drv.log; done
-	$(PYTHON) -m acacia.retention_search drv --corners $(CORNER_LIST) \
-	    $(CORNERS:%=$(RETENTION_OUT)/drv-%) > $(RETENTION_OUT)/drv.figures
-	{ cat $(RETENTION_OUT)/drv.log; echo "finished: $$(date -u)"; echo; \
-	  cat $(RETENTION_OUT)/drv.figures; } > doc/retention_drv.txt
-	cat doc/retention_drv.txt
+	echo "finished: $$(date -u)" >> $(RETENTION_OUT)/drv.log
+	status=0; $(PYTHON) -m acacia.retention_search drv --corners $(CORNER_LIST) \
+	    $(CORNERS:%=$(RETENTION_OUT)/drv-%) > $(RETENTION_OUT)/drv.figures 2>&1 || status=$$?; \
+	{ cat $(RETENTION_OUT)/drv.log; echo; cat $(RETENTION_OUT)/drv.figures; } \
+	    > doc/retention_drv.txt; \
+	cat doc/retention_drv.txt; exit $$status
 
 # The qcrit bench searches two sites at a time, so the levels of a corner
-# run one after another.
+# run one after another. Each call adds the sweep SLEEP_RUN to the record,
+# so a finer grid near V_Q8 can follow the coarse one, and the record reads
+# every sweep made so far.
+SLEEP_RUN ?= coarse
+
 qcrit-vdda: all
-	mkdir -p $(RETENTION_OUT)
-	{ echo "command: make qcrit-vdda"; echo "started: $$(date -u)"; } > $(RETENTION_OUT)/qcrit.log
+	mkdir -p $(RETENTION_OUT)/logs
+	{ echo "command: make qcrit-vdda SLEEP_RUN=$(SLEEP_RUN) SLEEP_LEVELS=$(SLEEP_LEVELS)"; \
+	  echo "started: $$(date -u)"; } >> $(RETENTION_OUT)/qcrit.log
 	for corner in $(CORNERS); do \
 	    echo "run: $(SIGNOFF) sim $(RETENTION) qcrit_sleep --corner $$corner $(RETENTION_VIEW) --at vdd=$(SLEEP_LEVELS) -j 1" \
 	        >> $(RETENTION_OUT)/qcrit.log; \
 	    /usr/bin/time -f "time: user %U s, system %S s, wall %e s" -a -o $(RETENTION_OUT)/qcrit.log \
 	        $(SIGNOFF) sim $(RETENTION) qcrit_sleep --corner $$corner $(RETENTION_VIEW) \
-	        --at vdd=$(SLEEP_LEVELS) -j 1 --out $(RETENTION_OUT)/qcrit-$$corner \
-	        > $(RETENTION_OUT)/qcrit-$$corner.log 2>&1; \
+	        --at vdd=$(SLEEP_LEVELS) -j 1 --out $(RETENTION_OUT)/qcrit-$(SLEEP_RUN)-$$corner \
+	        > $(RETENTION_OUT)/logs/qcrit-$(SLEEP_RUN)-$$corner.log 2>&1; \
 	    echo "exit: $$? at $$corner" >> $(RETENTION_OUT)/qcrit.log; done
-	$(PYTHON) -m acacia.retention_search qcrit --corners $(CORNER_LIST) \
-	    $(CORNERS:%=$(RETENTION_OUT)/qcrit-%) > $(RETENTION_OUT)/qcrit.figures
-	{ cat $(RETENTION_OUT)/qcrit.log; echo "finished: $$(date -u)"; echo; \
-	  cat $(RETENTION_OUT)/qcrit.figures; } > doc/retention_qcrit.txt
-	cat doc/retention_qcrit.txt
+	echo "finished: $$(date -u)" >> $(RETENTION_OUT)/qcrit.log
+	status=0; $(PYTHON) -m acacia.retention_search qcrit --corners $(CORNER_LIST) \
+	    $(RETENTION_OUT)/qcrit-*/ > $(RETENTION_OUT)/qcrit.figures 2>&1 || status=$$?; \
+	{ cat $(RETENTION_OUT)/qcrit.log; echo; cat $(RETENTION_OUT)/qcrit.figures; } \
+	    > doc/retention_qcrit.txt; \
+	cat doc/retention_qcrit.txt; exit $$status
+	$(PYTHON) doc/plots/retention.py --run $(RETENTION_OUT)

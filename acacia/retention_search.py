@@ -9,13 +9,16 @@ import pathlib
 import re
 import sys
 
-from acacia import retention
+from acacia import nodes, retention
 from acacia.ngspice import SimulationError
 
 SITES  = ("n1", "p1", "n2", "p2")
 LIMIT  = 8.0                # fC, the specification's critical charge
 DRV_ROW = "drv"
 SLEEP_ROW = "sleep_qcrit_{}"
+SLEEP_BENCH = "qcrit_sleep"
+FIGURE = re.compile(r"^qcrit_(n1|p1|n2|p2)_fc = (\S+)$", re.M)
+RUN_NAME = re.compile(r"(\w+?)_vdd_([0-9.]+)")
 RESOLUTION = 0.01           # V, step of V_RET
 FIELDS = ["row", "where", "value", "unit", "netlist"]
 
@@ -56,6 +59,35 @@ def vdda_of(where):
 
 def views(rows):
     return sorted({row["netlist"] for row in rows})
+
+
+def read_sleep_runs(folder):
+    """Rows of every level of one qcrit_sleep sweep, read from each run's
+    own folder. signoff leaves a row out of values.csv when one of its runs
+    fails, so a run that printed no figures is simply absent here."""
+    runs = pathlib.Path(folder) / "spec" / SLEEP_BENCH
+    if not runs.is_dir():
+        raise SimulationError(f"{runs} does not exist")
+    rows = []
+    for run in sorted(runs.iterdir()):
+        match = RUN_NAME.fullmatch(run.name)
+        if not run.is_dir() or not match:
+            continue
+        log = run / "command.log"
+        netlist = run / "cells.spice"
+        if not log.is_file() or not netlist.is_file():
+            raise SimulationError(f"{run} lacks its command.log or cells.spice")
+        view = "extracted" if nodes.is_flat(netlist.read_text()) else "schematic"
+        for site, text in FIGURE.findall(log.read_text()):
+            try:
+                value = float(text)
+            except ValueError:
+                raise SimulationError(f"{log}: qcrit_{site}_fc reads {text!r}") from None
+            rows.append({"row": SLEEP_ROW.format(site), "value": value, "unit": "fC",
+                         "where": f"{match.group(1)} vdd={match.group(2)}", "netlist": view})
+    if not rows:
+        raise SimulationError(f"{runs}: no run printed a critical charge")
+    return rows
 
 
 # ============================================================================
@@ -107,15 +139,30 @@ def qcrit_table(rows):
 
 def worst_site(table, corners, vdda):
     """(charge, corner, site) of the least critical charge at one vdda. A
-    missing corner or site is a failed run there and counts as no charge."""
+    missing corner or site is a failed run there, which counts below every
+    charge and reads None."""
     worst = None
     for corner in corners:
         for site in SITES:
             charge = table.get((corner, vdda), {}).get(site)
-            charge = 0.0 if charge is None else charge
-            if worst is None or charge < worst[0]:
-                worst = (charge, corner, site)
-    return worst
+            rank = -math.inf if charge is None else charge
+            if worst is None or rank < worst[0]:
+                worst = (rank, charge, corner, site)
+    return worst[1:]
+
+
+def worst_by_site(table, corners):
+    """Least charge over the corners at every level, by site, with its
+    corner. A level that lacks a corner is left out of that site."""
+    curves = {site: [] for site in SITES}
+    for vdda in sorted({vdda for _, vdda in table}):
+        for site in SITES:
+            charges = [(table.get((corner, vdda), {}).get(site), corner) for corner in corners]
+            if any(charge is None for charge, _ in charges):
+                continue
+            charge, corner = min(charges)
+            curves[site].append((vdda, charge, corner))
+    return curves
 
 
 def lowest_level(table, corners, limit=LIMIT):
@@ -124,7 +171,8 @@ def lowest_level(table, corners, limit=LIMIT):
     levels = sorted({vdda for _, vdda in table})
     lowest = None
     for vdda in reversed(levels):
-        if worst_site(table, corners, vdda)[0] < limit:
+        charge = worst_site(table, corners, vdda)[0]
+        if charge is None or charge < limit:
             break
         lowest = vdda
     if lowest is None:
@@ -164,7 +212,7 @@ def drv_record(folders, corners, samples):
 
 
 def qcrit_record(folders, corners):
-    rows = [row for folder in folders for row in read_values(folder)]
+    rows = [row for folder in folders for row in read_sleep_runs(folder)]
     table = qcrit_table(rows)
     levels = sorted({vdda for _, vdda in table})
     lines = ["| vdda | corner | N1 | P1 | N2 | P2 |", "|---|---|---|---|---|---|"]
@@ -176,7 +224,8 @@ def qcrit_record(folders, corners):
     lines += ["", "| vdda | least charge | corner | site |", "|---|---|---|---|"]
     for vdda in levels:
         charge, corner, site = worst_site(table, corners, vdda)
-        lines.append(f"| {vdda:.3f} V | {charge:.2f} fC | {corner} | {site.upper()} |")
+        text = "no value (the run failed)" if charge is None else f"{charge:.2f} fC"
+        lines.append(f"| {vdda:.3f} V | {text} | {corner} | {site.upper()} |")
     v_q8 = lowest_level(table, corners)
     lines += ["", f"V_Q8 = {v_q8:.3f} V, on the " + ", ".join(views(rows)) + " column"]
     return v_q8, lines

@@ -122,7 +122,7 @@ def test_missing_value_counts_as_a_miss(tmp_path):
         + sleep_rows("tt", 1.0, (100, 9, 12, 13)) \
         + sleep_rows("ss_cold", 1.0, (100, 9, 12, 13))
     table = search.qcrit_table(search.read_values(run_folder(tmp_path, "q", text)))
-    assert search.worst_site(table, ["tt", "ss_cold"], 0.9) == (0.0, "ss_cold", "n1")
+    assert search.worst_site(table, ["tt", "ss_cold"], 0.9) == (None, "ss_cold", "n1")
     assert search.lowest_level(table, ["tt", "ss_cold"]) == 1.0
 
 
@@ -154,8 +154,65 @@ def test_missing_run_fails(tmp_path):
 
 
 def test_record_from_the_command_line(tmp_path, capsys):
-    folder = run_folder(tmp_path, "q", case="retention_qcrit_values.csv")
-    search.main(["qcrit", str(folder), "--corners", "tt"])
+    text = (CASES / "retention_sleep_command.log").read_text()
+    sweep = sleep_run(tmp_path, "coarse", "tt_vdd_0.9", text)
+    sleep_run(tmp_path, "coarse", "tt_vdd_1.0", text.replace("5.76", "11.6"))
+    search.main(["qcrit", str(sweep), "--corners", "tt"])
     out = capsys.readouterr().out
     assert "V_Q8 = 1.000 V, on the schematic column" in out
     assert "| 0.900 V | 5.76 fC | tt | P1 |" in out
+
+
+@pytest.mark.parametrize("low", ["tt", "sf_cold"])
+def test_worst_by_site_takes_the_least_corner(tmp_path, low):
+    charges = {"tt": (100, 12.0, 13, 14), "sf_cold": (100, 12.0, 13, 14)}
+    charges[low] = (100, 9.5, 11, 14)
+    text = HEADER + sleep_rows("tt", 1.0, charges["tt"]) + \
+        sleep_rows("sf_cold", 1.0, charges["sf_cold"]) + sleep_rows("tt", 1.1, (100, 20, 13, 14))
+    table = search.qcrit_table(search.read_values(run_folder(tmp_path, "q", text)))
+    curves = search.worst_by_site(table, ["tt", "sf_cold"])
+    assert curves["p1"] == [(1.0, 9.5, low)]
+    assert curves["n2"] == [(1.0, 11.0, low)]
+
+
+# ============================================================================
+# Sweep folders
+# ============================================================================
+
+def sleep_run(tmp_path, sweep, name, log_text, netlist="qcrit_cells.spice"):
+    run = tmp_path / sweep / "spec" / "qcrit_sleep" / name
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(log_text)
+    shutil.copy(CASES / netlist, run / "cells.spice")
+    return tmp_path / sweep
+
+
+def test_sweep_folders_give_every_level(tmp_path):
+    text = (CASES / "retention_sleep_command.log").read_text()
+    sweep = sleep_run(tmp_path, "coarse", "tt_vdd_0.9", text)
+    sleep_run(tmp_path, "coarse", "ss_cold_vdd_0.9", text.replace("5.76", "4.43"))
+    # a failed level prints no figures and is simply absent
+    sleep_run(tmp_path, "coarse", "ss_cold_vdd_0.8", "qcrit: undecided\n")
+    table = search.qcrit_table(search.read_sleep_runs(sweep))
+    assert table[("tt", 0.9)] == {"n1": 100.0, "p1": 5.76, "n2": 11.28, "p2": 13.23}
+    assert table[("ss_cold", 0.9)]["p1"] == 4.43
+    assert ("ss_cold", 0.8) not in table
+    assert search.views(search.read_sleep_runs(sweep)) == ["schematic"]
+
+
+def test_sweep_of_the_flat_column_reads_as_extracted(tmp_path):
+    text = (CASES / "retention_sleep_command.log").read_text()
+    sweep = sleep_run(tmp_path, "coarse", "tt_vdd_0.9", text, netlist="column_flat.spice")
+    assert search.views(search.read_sleep_runs(sweep)) == ["extracted"]
+
+
+def test_garbled_sweep_fails(tmp_path):
+    text = (CASES / "retention_sleep_command.log").read_text()
+    sweep = sleep_run(tmp_path, "bad", "tt_vdd_0.9", text.replace("= 5.76", "= 5.7.6"))
+    with pytest.raises(SimulationError, match="reads '5.7.6'"):
+        search.read_sleep_runs(sweep)
+    with pytest.raises(SimulationError, match="does not exist"):
+        search.read_sleep_runs(tmp_path / "none")
+    empty = sleep_run(tmp_path, "empty", "tt_vdd_0.9", "qcrit: undecided\n")
+    with pytest.raises(SimulationError, match="no run printed"):
+        search.read_sleep_runs(empty)
