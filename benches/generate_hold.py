@@ -40,6 +40,10 @@ def lost(column, row):
     return f"lost_c{column}_r{row}"
 
 
+def split(column, row):
+    return f"split_c{column}_r{row}"
+
+
 # ============================================================================
 # Deck text
 # ============================================================================
@@ -103,6 +107,19 @@ def circuit(level):
     for first in range(4, len(flags), 4):
         out.append("+ + " + " + ".join(flags[first:first + 4]))
     out[-1] += "'"
+
+    out += title("Least split of a held cell")
+    for column in range(COLUMNS):
+        for row in range(ROWS):
+            high, low = ("q", "qb") if q_high(column, row) else ("qb", "q")
+            out.append(f"B{split(column, row)} {split(column, row)} 0 "
+                       f"v='v({cell(column, row, high)}) - v({cell(column, row, low)})'")
+    splits = [f"v({split(column, row)})" for column in range(COLUMNS) for row in range(ROWS)]
+    least = splits[0]
+    for term in splits[1:]:
+        least = f"min({least}, {term})"
+    out.append("")
+    out += wrapped("Bleast_split least_split 0", f"v='{least}'".split())
     return out
 
 
@@ -115,13 +132,19 @@ def hold_deck():
     out += title("Analysis")
     out.append("* A one-point sweep of a 0 V source gives the operating point with")
     out.append("* measures. A failed point is an error, which voids the run.")
-    out += wrapped(".save", ["v(vdda)", "v(cells_lost)"] + [
+    out += wrapped(".save", ["v(vdda)", "i(Vvdda)", "v(cells_lost)", "v(least_split)"] + [
         f"v({flag(column, row)})" for column in range(COLUMNS) for row in range(ROWS)])
     out.append(".dc Vlow 0 0 1")
     out.append(".meas dc vdda_v max v(vdda)")
     for column in range(COLUMNS):
         for row in range(ROWS):
             out.append(f".meas dc {lost(column, row)} max v({flag(column, row)})")
+    out.append("")
+    out.append("* the cells' leakage and the least split vary with mismatch, beside the count")
+    out.append(".meas dc vdda_current min i(Vvdda)")
+    out.append(".meas dc hold_idda_na param='-1e9 * vdda_current'")
+    out.append(".meas dc split_least max v(least_split)")
+    out.append(".meas dc hold_split_mv param='1000 * split_least'")
     out.append(".meas dc hold_cells_lost max v(cells_lost)")
     out += ["", ".end", ""]
     return "\n".join(out)

@@ -78,6 +78,9 @@ def test_flags_read_the_stored_high_node(decks, name):
 def test_hold_measures(decks):
     names = ngspice.measure_names(decks["hold"])
     assert names[-1] == "hold_cells_lost"
+    # an analog figure beside the count shows that mismatch acts
+    assert "hold_idda_na" in names and "hold_split_mv" in names
+    assert "-1e9 * vdda_current" in decks["hold"]
     assert len([name for name in names if name.startswith("lost_c")]) == 32
     assert re.search(r"^\.dc Vlow 0 0 1$", decks["hold"], re.M)
     assert not re.search(r"^\.(tran|op)\b", decks["hold"], re.M)
@@ -88,3 +91,13 @@ def test_drv_sweeps_down(decks):
     top, bottom, step = (float(value) for value in sweep.groups())
     assert top == 1.2 and bottom < 0.1 and step < 0
     assert "drv_v" in ngspice.measure_names(decks["drv"])
+
+
+def test_least_split_reads_every_cell_high_minus_low(decks):
+    text = decks["hold"]
+    least = re.search(r"^Bleast_split .*?'$", text, re.M | re.S).group(0)
+    assert len(re.findall(r"v\(split_c\d_r\d+\)", least)) == 32
+    for column, row, q in re.findall(r"^\.nodeset v\(xcol(\d)\.xc(\d+)\.q\)=(\S+)", text, re.M):
+        high, low = ("q", "qb") if q == "{vcell}" else ("qb", "q")
+        line = re.search(rf"^Bsplit_c{column}_r{row} .*$", text, re.M).group(0)
+        assert line.endswith(f"v='v(xcol{column}.xc{row}.{high}) - v(xcol{column}.xc{row}.{low})'")
