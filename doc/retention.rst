@@ -302,8 +302,8 @@ every corner.
      - 231.9
      - 182.6
 
-The hold over 30 seeds at tt took 36.3 CPU-s. The search saves 85.4 CPU-s on
-the qcrit bench, the same again on the capacitor fault that reruns it, and
-about 23 CPU-s in each of the two self-test bench runs that search at tt, so
-about 217 CPU-s in all against 218.9 CPU-s for the new rows, on the schematic
-column.
+The hold over 30 seeds at tt took 36.3 CPU-s. On the schematic column the
+session saves 85.4 CPU-s on the qcrit bench and, estimated from these runs,
+about as much on the capacitor fault that reruns it and about 23 CPU-s in
+each of the two self-test bench runs that search at tt. That is about
+217 CPU-s in all, against 218.9 CPU-s for the new rows.
