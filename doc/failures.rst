@@ -291,3 +291,34 @@ under the 0.144 um2 of M2.d, and the bar lay 0.22 um from the 0.50 um vdd
 strap of the latch pMOS, where M3.e asks 0.24 um over a run above 1 um. The
 pads are now 0.48 um by 0.30 um, and the bar is 0.26 um wide at 1.175 um
 above the latch pMOS row.
+
+13. Hold row refused over the mismatch run
+==========================================
+
+The first hold deck printed only the number of cells that lost their state,
+which was 0 at every seed. signoff refused the row over 30 seeds, because
+nothing in the printed figures showed that the mismatch acted. The deck now
+also prints the cells' vdda current and the least split of a held cell,
+which differ from seed to seed (1.01 nA to 1.35 nA at tt on the schematic
+column).
+
+14. Critical charge against vdda left no record
+===============================================
+
+The first coarse sweep of ``make qcrit-vdda`` ended without writing its
+record. signoff drops a whole row of its values table once one run of it
+fails, and the runs at ss_cold with vdda at 0.80 V and 0.85 V failed because
+the struck cell was still near the metastable point after the 16 ns window.
+The record step now reads each run's own folder, so a failed level is
+written down as missed and the other levels keep their figures. Those two
+levels lie far below V_Q8, so the window was not lengthened.
+
+15. P-site strikes from the periphery's supply
+==============================================
+
+Once the column had separate vdda and vddp ports, the strike writer still
+tied the P1 and P2 strikes of a flat column to the net vdd. The extracted
+column has no such net, and the critical-charge and predictor benches
+stopped with ``column has no net vdd``. The strike writer now takes the
+cells' supply (vdda) wherever the column has that port, with a test on a
+flat netlist with split supplies.
