@@ -7,11 +7,12 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/acacia_latch.toml
 CORNER  ?= tt
 
-GENERATED := spice/acacia_latch.spice benches/array.sp benches/standby.sp \
-             benches/read_mismatch.sp cosim/cosim.sp cosim/cosim_short.sp
+SLEEP_DECKS := benches/sleep_entry.sp benches/sleep_exit_zero.sp benches/sleep_exit_low.sp
+GENERATED   := spice/acacia_latch.spice benches/array.sp benches/standby.sp \
+               benches/read_mismatch.sp cosim/cosim.sp cosim/cosim_short.sp $(SLEEP_DECKS)
 
 .PHONY: all gds test typical sim signoff crossings qcrit-nocap cosim cosim-short \
-        generated-clean clean netlists bist-sequence bist-reset bist-flow
+        generated-clean clean netlists bist-sequence bist-reset bist-wake bist-flow
 
 all: $(GENERATED) netlists
 
@@ -24,6 +25,9 @@ spice/acacia_latch.spice: spice/acacia_latch.py
 
 benches/array.sp benches/standby.sp &: benches/generate.py
 	$(PYTHON) benches/generate.py
+
+$(SLEEP_DECKS) &: benches/generate_sleep.py benches/generate.py acacia/retention.py
+	$(PYTHON) benches/generate_sleep.py
 
 benches/read_mismatch.sp: benches/generate_read_mismatch.py
 	$(PYTHON) benches/generate_read_mismatch.py
@@ -70,6 +74,12 @@ bist-reset:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/bist_reset tests/rtl/bist_reset_tb.sv $(RTL)
 	vvp -n build/rtl/bist_reset
+
+# unknown outputs and done at wake, with no reset pulse
+bist-wake:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/bist_wake tests/rtl/bist_wake_tb.sv $(RTL)
+	vvp -n build/rtl/bist_wake
 
 # Yosys and the OpenROAD flow at 400 MHz, in build/flow
 bist-flow:

@@ -6,7 +6,7 @@
 # up, and vdd and vss follow the last signal.
 PORTS = {
     "acacia_bist": [
-        ("clk", 1), ("rst_n", 1), ("test", 1),
+        ("clk", 1), ("rst_n", 1), ("ready", 1), ("test", 1),
         ("a", 4), ("din", 16), ("we", 1), ("pre_n", 1), ("wl_en", 1), ("sae", 1),
         ("dout", 16), ("done", 1), ("pass", 1),
     ],

@@ -27,6 +27,10 @@ SENSE_TO_DOUT = 1.5 * PHASE        # tSD, sae rising to dout valid
 SAMPLE = SENSE_ON + SENSE_TO_DOUT  # in the next precharge, after sae fell at tSAE
 EDGE = 0.1                   # tR at the source, 100 ps
 
+# Node paths into the drawn column's flat extraction. Decks for the
+# schematic column are typed out with FLAT = False.
+FLAT = True
+
 
 def banner(name, text):
     rule = "* " + "-" * 76
@@ -68,6 +72,24 @@ def macro_pins(prefix=""):
     return pins
 
 
+def macro_supplies(prefix="", vdd="vdd", vdda="vdda"):
+    """Supply and sleep pins of the macro, after its signal pins."""
+    return [vdd, "vss", vdda, f"{prefix}sleep", f"{prefix}ready", f"{prefix}vddp"]
+
+
+# Nodes of the sleep control after sleep has been low for a long time, for
+# decks that start without an operating point. ready is the macro's pin.
+AWAKE = (("xslp.awake", 1), ("xslp.s1", 0), ("xslp.s2", 1), ("header_gate", 0),
+         ("xslp.rc", 1), ("xslp.rc_n", 0), ("xslp.rc_ok", 1), ("clamp", 0))
+ASLEEP = tuple((node, 1 - level) for node, level in AWAKE)
+
+
+def sleep_state_ic(instance, ready, state, vdd="{vdd}"):
+    lines = [f".ic v({instance}.{node})={vdd if level else 0}" for node, level in state]
+    high = dict(state)["clamp"] == 0
+    return lines + [f".ic v({ready})={vdd if high else 0}"]
+
+
 def wrapped(first, words):
     lines, line = [], first
     for word in words:
@@ -94,7 +116,7 @@ def cell_ic(instance, row, column, value, vdd="{vdd}"):
     its flat extraction, and signoff renames nets only one level below the
     deck, never inside the top level that the deck includes. The path is
     written in the flat form here."""
-    path = nodes.Column(f"{instance}.xcol{column}", flat=True)
+    path = nodes.Column(f"{instance}.xcol{column}", flat=FLAT)
     q, qb = (vdd, "0") if value else ("0", vdd)
     return f".ic v({path.cell(row, 'q')})={q} v({path.cell(row, 'qb')})={qb}"
 
@@ -125,6 +147,25 @@ def pin_mux(instance, test, pins, bist, macro, supply):
     return wrapped(instance, nodes_ + [supply, "vss", "acacia_pin_mux"])
 
 
+def bist_block(instance, prefix, always_on):
+    """The self-test on its macro's vddp, held in reset by the macro's ready,
+    with pass and done leaving through isolation gates on always_on."""
+    def connect(name, bit):
+        if name in ("clk", "rst_n", "test"):
+            return name
+        if name == "ready":
+            return f"{prefix}ready"
+        if name in ("dout", "done", "pass"):
+            return f"{prefix}{name}{bit}"
+        return f"{prefix}{name}{bit}_bist"
+    lines = wrapped(instance, logic_nodes("acacia_bist", connect)
+                    + [f"{prefix}vddp", "vss", "acacia_bist"])
+    for name in ("pass", "done"):
+        lines.append(f"XISO_{prefix}{name} {prefix}{name} {prefix}ready {prefix}{name}_out "
+                     f"{always_on} vss isolation_gate")
+    return lines
+
+
 # ============================================================================
 # Array deck
 # ============================================================================
@@ -148,7 +189,7 @@ def array_deck():
     out[0:0] = ["acacia_latch array: checkerboard and inverse at datasheet timing"]
 
     out += title("Supplies and sources")
-    out += ["Vvdd vdd 0 {vdd}", "Vvss vss 0 0", ""]
+    out += ["Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdd}", "Vvss vss 0 0", ""]
 
     steps = {name: [] for name in ["pre_n", "we", "wl_en", "sae"]}
     steps.update({f"a{bit}": [] for bit in range(4)})
@@ -173,6 +214,8 @@ def array_deck():
     out.append("* kit buffers give every pin a real source impedance and edge")
     for name in steps:
         out.append(f"XB_{name:<6} {name + '_pin':<10} {name}_s vdd vss sg13g2_buf_1")
+    out.append("Vlow low_s 0 0")
+    out.append(f"XB_{'sleep':<6} {'sleep':<10} low_s vdd vss sg13g2_buf_1")
     out.append("")
     out.append("* dout into a flip-flop's D pin, clock held low")
     for column in range(COLUMNS):
@@ -182,17 +225,21 @@ def array_deck():
     out += title("Pin multiplexer")
     out.append("* Every pin passes the synthesised multiplexer with test low, as in")
     out.append("* normal use. Its self-test side is held at standby by a tie cell.")
-    out.append("Vlow low_s 0 0")
     out.append("XB_test   test       low_s vdd vss sg13g2_buf_1")
-    out.append("XTIE      bist_low   vdd vss sg13g2_tielo")
+    out.append("XTIE      bist_low   vddp vss sg13g2_tielo")
     out.append("")
     out += pin_mux("Xmux", "test", lambda pin: f"{pin}_pin", lambda pin: "bist_low",
-                   lambda pin: pin, "vdd")
+                   lambda pin: pin, "vddp")
 
     out += title("Macro")
     out.append(".include spice/acacia_latch.spice")
     out.append("")
-    out += wrapped("Xmac", macro_pins() + ["vdd", "vss", "acacia_latch"])
+    out += wrapped("Xmac", macro_pins() + macro_supplies() + ["acacia_latch"])
+    out.append("")
+    out.append("* Awake, with the header on and the clamps released. vddp starts at 0 V")
+    out.append("* with the periphery and charges in about 0.1 ns, because a full vddp")
+    out.append("* against periphery nodes at 0 V stopped the run at ss_cold.")
+    out += sleep_state_ic("xmac", "ready", AWAKE)
     out.append("")
     out.append("* every cell starts at 0, and the first operations write every row")
     for row in range(ROWS):
@@ -252,6 +299,16 @@ def array_deck():
     for number in toggled[1:]:
         slowest = f"max({slowest}, u{number})"
     out.append(f".meas tran sae_to_dout_max_ns param='1e9 * {slowest}'")
+    out.append("")
+    out.append("* least vddp behind the header in each read")
+    for number, (index, row, inverse) in enumerate(reads, start=1):
+        start = index * PERIOD
+        out.append(f".meas tran p{number} min v(vddp) from={start:.3f}n to={start + PERIOD:.3f}n")
+    least = "p1"
+    for number in range(2, len(reads) + 1):
+        least = f"min({least}, p{number})"
+    out.append(f".meas tran vddp_min_mv param='1000 * {least}'")
+    out.append(".meas tran header_drop_mv param='1000 * vdd - vddp_min_mv'")
     out += ["", ".end", ""]
     return "\n".join(out)
 
@@ -265,12 +322,15 @@ def standby_deck():
     out[0:0] = ["acacia_latch standby: every cell at q = 0, and every cell at q = 1"]
 
     out += title("Supplies")
-    out.append("* Each macro has its own supply, shared with its own copy of the")
-    out.append("* self-test and pin multiplexer. The pin drivers and loads have another.")
-    out += ["Vvdd vdd 0 {vdd}", "Vzero vdd vdd0 0", "Vone vdd vdd1 0", "Vvss vss 0 0"]
+    out.append("* Each macro has its own meters on vdd and vdda. The self-test and pin")
+    out.append("* multiplexer of each sit on its vddp, behind the meter on vdd. The pin")
+    out.append("* drivers and loads have another supply.")
+    out += ["Vvdd vdd 0 {vdd}", "Vzero vdd vdd0 0", "Vone vdd vdd1 0",
+            "Vvdda vdda 0 {vdd}", "Vzero_a vdda vdda0 0", "Vone_a vdda vdda1 0",
+            "Vvss vss 0 0"]
 
     out += title("Pins held in standby by kit cells")
-    out.append("* buffers hold pre_n, wl_en, sae, we, address, data, test and clk low")
+    out.append("* buffers hold pre_n, wl_en, sae, we, address, data, test, clk and sleep low")
     low = ["pre_n", "we", "wl_en", "sae"] + [f"a{bit}" for bit in range(4)]
     low += [f"din{column}" for column in range(COLUMNS)]
     out.append("Vlow low_s 0 0")
@@ -278,6 +338,7 @@ def standby_deck():
         out.append(f"XB_{name:<6} {name + '_pin':<10} low_s vdd vss sg13g2_buf_1")
     out.append(f"XB_{'test':<6} {'test':<10} low_s vdd vss sg13g2_buf_1")
     out.append(f"XB_{'clk':<6} {'clk':<10} low_s vdd vss sg13g2_buf_1")
+    out.append(f"XB_{'sleep':<6} {'sleep':<10} low_s vdd vss sg13g2_buf_1")
     out.append("")
     out.append("* power-on reset, released long before the current is taken")
     out += pwl("S_rst_n", "rst_n_s", [(20, 1)])
@@ -289,30 +350,26 @@ def standby_deck():
                        f"{copy}_dout{column} vdd vdd vss sg13g2_dfrbp_1")
 
     out += title("Self-test and pin multiplexer")
-    out.append("* synthesised netlists in kit cells, clock stopped and test low")
+    out.append("* synthesised netlists in kit cells, clock stopped and test low, with")
+    out.append("* pass and done isolated on the macro's vdd")
     for copy, supply in (("zero", "vdd0"), ("one", "vdd1")):
-        def bist_connect(name, bit, copy=copy):
-            if name in ("clk", "rst_n", "test"):
-                return name
-            if name in ("dout", "done", "pass"):
-                return f"{copy}_{name}{bit}"
-            return f"{copy}_{name}{bit}_bist"
-        nodes_ = logic_nodes("acacia_bist", bist_connect)
-        out += wrapped(f"Xbist_{copy}", nodes_ + [supply, "vss", "acacia_bist"])
+        out += bist_block(f"Xbist_{copy}", f"{copy}_", supply)
         out += pin_mux(f"Xmux_{copy}", "test", lambda pin: f"{pin}_pin",
                        lambda pin, copy=copy: f"{copy}_{pin}_bist",
-                       lambda pin, copy=copy: f"{copy}_{pin}", supply)
+                       lambda pin, copy=copy: f"{copy}_{pin}", f"{copy}_vddp")
         out.append("")
 
     out += title("Macros")
     out.append(".include spice/acacia_latch.spice")
     out.append("")
-    for copy, supply in (("zero", "vdd0"), ("one", "vdd1")):
-        names = [f"{copy}_a{bit}" for bit in range(4)]
-        names += [f"{copy}_din{column}" for column in range(COLUMNS)]
-        names += [f"{copy}_{name}" for name in ("we", "pre_n", "wl_en", "sae")]
-        names += [f"{copy}_dout{column}" for column in range(COLUMNS)]
-        out += wrapped(f"Xmac_{copy}", names + [supply, "vss", "acacia_latch"])
+    for copy, supply in (("zero", "0"), ("one", "1")):
+        names = macro_pins(f"{copy}_")
+        names += macro_supplies(f"{copy}_", f"vdd{supply}", f"vdda{supply}")
+        out += wrapped(f"Xmac_{copy}", names + ["acacia_latch"])
+    out.append("")
+    out.append("* awake, with the header on and the clamps released")
+    for copy in ("zero", "one"):
+        out += sleep_state_ic(f"xmac_{copy}", f"{copy}_ready", AWAKE)
     out.append("")
     for copy, value in (("zero", 0), ("one", 1)):
         for row in range(ROWS):
@@ -326,8 +383,12 @@ def standby_deck():
     # this static run, against about 3.5 for the sparse solver.
     out.append(".options sparse")
     out.append(".tran 1n 2u 0 20n uic")
-    out.append(".meas tran i_zero avg i(Vzero) from=1u to=2u")
-    out.append(".meas tran i_one  avg i(Vone)  from=1u to=2u")
+    out.append(".meas tran i_zero_d avg i(Vzero)   from=1u to=2u")
+    out.append(".meas tran i_zero_a avg i(Vzero_a) from=1u to=2u")
+    out.append(".meas tran i_one_d  avg i(Vone)    from=1u to=2u")
+    out.append(".meas tran i_one_a  avg i(Vone_a)  from=1u to=2u")
+    out.append(".meas tran i_zero param='i_zero_d + i_zero_a'")
+    out.append(".meas tran i_one  param='i_one_d + i_one_a'")
     out.append(".meas tran idd_q0_na param='1e9 * i_zero'")
     out.append(".meas tran idd_q1_na param='1e9 * i_one'")
     out.append(".meas tran idd_na param='max(idd_q0_na, idd_q1_na)'")

@@ -8,14 +8,14 @@
 // meets ngspice through one input vector and one output vector. Bit 0 of
 // each is the last node of its bracket in the deck.
 module acacia_cosim (
-    input  logic [18:0] from_spice,
+    input  logic [19:0] from_spice,
     output logic [25:0] to_spice
 );
 
-    logic        clk, rst_n, test;
+    logic        clk, rst_n, ready, test;
     logic [15:0] dout;
 
-    assign {clk, rst_n, test, dout} = from_spice;
+    assign {clk, rst_n, ready, test, dout} = from_spice;
 
     logic [3:0]  a_bist, a;
     logic [15:0] din_bist, din;
@@ -23,7 +23,7 @@ module acacia_cosim (
     logic        we, pre_n, wl_en, sae, done, pass;
 
     acacia_bist bist (
-        .clk, .rst_n, .test,
+        .clk, .rst_n, .ready, .test,
         .a(a_bist), .din(din_bist), .we(we_bist), .pre_n(pre_n_bist),
         .wl_en(wl_en_bist), .sae(sae_bist), .dout, .done, .pass
     );

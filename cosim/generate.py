@@ -11,8 +11,9 @@ HERE = pathlib.Path(__file__).parent
 
 sys.path.insert(0, str(HERE.parent))
 from acacia import nodes  # noqa: E402
-from benches.generate import (COLUMNS, ROWS, banner, cell_ic, macro_pins,  # noqa: E402
-                              title, wrapped)
+from benches.generate import (AWAKE, COLUMNS, ROWS, banner, cell_ic,  # noqa: E402
+                              macro_pins, macro_supplies, sleep_state_ic, title,
+                              wrapped)
 
 LIBRARY = "$ROOT/build/cosim/acacia_cosim.so"
 
@@ -32,7 +33,8 @@ OPERATION       = 4 * CLOCK
 OPERATIONS      = 160
 
 # bits of the logic's vectors, most significant first
-FROM_SPICE = ["clk", "rst_n", "test"] + [f"dout{column}" for column in reversed(range(COLUMNS))]
+FROM_SPICE = (["clk", "rst_n", "ready", "test"]
+              + [f"dout{column}" for column in reversed(range(COLUMNS))])
 TO_SPICE = ([f"a{bit}" for bit in reversed(range(4))]
             + [f"din{column}" for column in reversed(range(COLUMNS))]
             + ["we", "pre_n", "wl_en", "sae", "done", "pass"])
@@ -53,7 +55,7 @@ def cosim_deck(name, stop, checks, ones=True):
     out += title("Supplies, clock, reset and test pin")
     out.append("* The clock is a sawtooth. Its falls are slow, to halve the breakpoints")
     out.append("* that a pulse puts in every period, because the logic uses rising edges alone.")
-    out += ["Vvdd vdd 0 {vdd}", "Vvss vss 0 0",
+    out += ["Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdd}", "Vvss vss 0 0", "Vlow low_s 0 0",
             f"Vclk  clk_s   0 pwl(0 0 {EDGE:g}n {{vdd}} {CLOCK:g}n 0 r=0 "
             f"td={FIRST_EDGE - EDGE / 2:g}n)",
             f"Vrst  rst_n_s 0 pwl(0 0 {RESET_OFF - EDGE / 2:g}n 0 {RESET_OFF + EDGE / 2:g}n {{vdd}})",
@@ -70,7 +72,8 @@ def cosim_deck(name, stop, checks, ones=True):
     out.append("* Every logic input comes from an analog node. Events that the logic makes")
     out.append("* itself, such as a digital clock, can be undone by a rejected analog step,")
     out.append("* and Verilator cannot step back.")
-    analog_in = [name if name.startswith("dout") else f"{name}_s" for name in FROM_SPICE]
+    analog_in = [name if name.startswith("dout") or name == "ready" else f"{name}_s"
+                 for name in FROM_SPICE]
     out += wrapped("Ain [", analog_in + ["]", "[", *(f"{name}_d" for name in FROM_SPICE),
                                          "]", "to_logic"])
     out += wrapped("Abist [", [f"{name}_d" for name in FROM_SPICE] + ["]", "["]
@@ -83,6 +86,7 @@ def cosim_deck(name, stop, checks, ones=True):
     for name in macro_pins():
         if name in PINS:
             out.append(f"XB_{name:<6} {name:<6} {name}_s vdd vss sg13g2_buf_1")
+    out.append(f"XB_{'sleep':<6} {'sleep':<6} low_s vdd vss sg13g2_buf_1")
     out.append("")
     out.append("* dout into a flip-flop's D pin, clock held low")
     for column in range(COLUMNS):
@@ -92,7 +96,10 @@ def cosim_deck(name, stop, checks, ones=True):
     out += title("Macro")
     out.append(".include spice/acacia_latch.spice")
     out.append("")
-    out += wrapped("Xmac", macro_pins() + ["vdd", "vss", "acacia_latch"])
+    out += wrapped("Xmac", macro_pins() + macro_supplies() + ["acacia_latch"])
+    out.append("")
+    out.append("* awake, with the header on and the clamps released")
+    out += sleep_state_ic("xmac", "ready", AWAKE)
     out.append("")
     value = 1 if ones else 0
     out.append(f"* every cell starts at {value}, so the first March element must write it")

@@ -17,7 +17,7 @@ set_clock_uncertainty 0.05 [get_clocks clk]
 # least a phase before the sampling edge. The budget below is that of an
 # ordinary synchronous input.
 set_input_delay  [expr {0.3 * $clk_period}] -clock clk [get_ports {dout[*]}]
-set_input_delay  [expr {0.3 * $clk_period}] -clock clk [get_ports {test rst_n}]
+set_input_delay  [expr {0.3 * $clk_period}] -clock clk [get_ports {test rst_n ready}]
 set_output_delay [expr {0.3 * $clk_period}] -clock clk [all_outputs]
 
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs -no_clocks]

@@ -5,6 +5,7 @@
 module acacia_bist (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        ready,
     input  logic        test,
     output logic [3:0]  a,
     output logic [15:0] din,
@@ -18,13 +19,25 @@ module acacia_bist (
 );
 
     // ========================================================================
+    // Reset
+    // ========================================================================
+
+    // The macro's ready is low while vddp is off or ramping, so flip-flops
+    // that power up at random are cleared before they can report a test.
+    // Its release needs no synchroniser, because every register holds its
+    // reset value until test_sync rises two clocks later.
+    logic reset_n;
+
+    assign reset_n = rst_n && ready;
+
+    // ========================================================================
     // Test pin synchroniser
     // ========================================================================
 
     logic test_meta, test_sync;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
             test_meta <= 1'b0;
             test_sync <= 1'b0;
         end else begin
@@ -73,8 +86,8 @@ module acacia_bist (
     // Controller and output registers
     // ========================================================================
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
             state         <= IDLE;
             phase         <= 2'd0;
             element       <= 3'd0;

@@ -22,6 +22,9 @@ WIRES = (
     ("a1",    "4f",  "20 um to the decoder"),
     ("a2",    "4f",  "20 um to the decoder"),
     ("a3",    "4f",  "20 um to the decoder"),
+    ("clamp", "24f", "120 um along the row periphery to the 16 clamps"),
+    ("ready", "20f", "100 um along the isolation gates to the pin"),
+    ("sleep", "4f",  "20 um to the sleep control"),
 )
 
 
@@ -30,7 +33,7 @@ def ports():
     names += [f"din{column}" for column in range(COLUMNS)]
     names += ["we", "pre_n", "wl_en", "sae"]
     names += [f"dout{column}" for column in range(COLUMNS)]
-    return names + ["vdd", "vss"]
+    return names + ["vdd", "vss", "vdda", "sleep", "ready", "vddp"]
 
 
 def wrap(words, first, indent="+ ", width=78):
@@ -57,25 +60,38 @@ def netlist():
     ]
     out += wrap(ports(), ".subckt acacia_latch")
 
-    out += ["", "* " + "=" * 76, "* Row select", "* " + "=" * 76, ""]
+    out += ["", "* " + "=" * 76, "* Sleep control and header", "* " + "=" * 76, ""]
+    out.append("XSLP sleep header_gate clamp ready vdd vss sleep_control")
+    out.append("XHDR header_gate vddp vdd power_header")
+
+    out += ["", "* " + "=" * 76, "* Row select on vddp", "* " + "=" * 76, ""]
     decoder = ["a0", "a1", "a2", "a3", "wl_en"]
-    decoder += [f"wlp{row}" for row in range(ROWS)] + ["vdd", "vss", "row_decoder"]
+    decoder += [f"wlp{row}" for row in range(ROWS)] + ["vddp", "vss", "row_decoder"]
     out += wrap(decoder, "XDEC")
     out.append("")
     for row in range(ROWS):
-        out.append(f"XWLD{row:<2} wlp{row:<2} wl{row:<2} vdd vss wordline_driver")
+        out.append(f"XWLD{row:<2} wlp{row:<2} wl{row:<2} vddp vss wordline_driver")
+    out.append("")
+    for row in range(ROWS):
+        out.append(f"XCLP{row:<2} wl{row:<2} clamp vss wordline_clamp")
 
-    out += ["", "* " + "=" * 76, "* Control drivers", "* " + "=" * 76, ""]
+    out += ["", "* " + "=" * 76, "* Control drivers on vddp", "* " + "=" * 76, ""]
     for name in CONTROLS:
-        out.append(f"XD_{name:<5} {name:<5} {name}_col vdd vss control_driver")
+        out.append(f"XD_{name:<5} {name:<5} {name}_col vddp vss control_driver")
 
     out += ["", "* " + "=" * 76, "* Columns", "* " + "=" * 76, ""]
     controls = [f"{name}_col" for name in CONTROLS]
     for column in range(COLUMNS):
-        pins = wordlines + controls + [f"din{column}", f"dout{column}",
-                            f"bl{column}", f"blb{column}", "vdd", "vdd", "vss", "column"]
+        pins = wordlines + controls + [f"din{column}", f"sense{column}",
+                            f"bl{column}", f"blb{column}", "vdda", "vddp", "vss", "column"]
         out += wrap(pins, f"XCOL{column}")
         out.append("")
+
+    out += ["* " + "=" * 76, "* Output isolation on vdd", "* " + "=" * 76, ""]
+    for column in range(COLUMNS):
+        sense, dout = f"sense{column}", f"dout{column}"
+        out.append(f"XISO{column:<2} {sense:<7} ready {dout:<6} vdd vss isolation_gate")
+    out.append("")
 
     out += ["* " + "=" * 76, "* Top-level wires", "* " + "=" * 76, ""]
     for net, value, reason in WIRES:

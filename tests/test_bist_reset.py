@@ -36,7 +36,7 @@ def unknown_outputs(text):
 
 def without_reset(text, line):
     """The RTL with one register left out of the asynchronous reset only."""
-    reset = text.index("if (!rst_n) begin\n            state ")
+    reset = text.index("if (!reset_n) begin\n            state ")
     start = text.index(line, reset)
     return text[:start] + text[start + len(line):]
 

@@ -73,9 +73,10 @@ def test_flat_strike_on_a_missing_row_fails():
 
 def test_macro_decks_name_flat_cell_nets():
     benches = pathlib.Path(__file__).parent.parent / "benches"
-    for deck in ("array.sp", "standby.sp"):
+    for deck in ("array.sp", "standby.sp", "sleep_entry.sp", "sleep_exit_zero.sp",
+                 "sleep_exit_low.sp"):
         lines = [line for line in (benches / deck).read_text().splitlines()
-                 if line.startswith(".ic")]
+                 if line.startswith(".ic") and ".xcol" in line and "xsa" not in line]
         assert lines, deck
         for line in lines:
             assert ".xc" in line and "_q" in line, line

@@ -19,6 +19,9 @@ module bist_bench_tb;
 
     logic clk = 1'b0, clock_on = 1'b0, rst_n = 1'b0, test = 1'b0;
 
+    // the macro model has no sleep mode, so ready stays high
+    logic ready = 1'b1;
+
     // the clock stops low in standby
     always #(CLOCK_PERIOD / 2) clk = clock_on && !clk;
 
@@ -41,7 +44,7 @@ module bist_bench_tb;
     logic        fault_value = 1'b0;
 
     acacia_bist bist (
-        .clk, .rst_n, .test,
+        .clk, .rst_n, .ready, .test,
         .a(a_bist), .din(din_bist), .we(we_bist), .pre_n(pre_n_bist),
         .wl_en(wl_en_bist), .sae(sae_bist), .dout, .done, .pass
     );

@@ -7,6 +7,7 @@
 module bist_reset_tb;
 
     logic        clk, rst_n, test;
+    logic        ready = 1'b1;
     logic [15:0] dout;
 
     logic [3:0]  a_pin;
@@ -19,7 +20,7 @@ module bist_reset_tb;
     logic        we, pre_n, wl_en, sae, done, pass;
 
     acacia_bist bist (
-        .clk, .rst_n, .test,
+        .clk, .rst_n, .ready, .test,
         .a(a_bist), .din(din_bist), .we(we_bist), .pre_n(pre_n_bist),
         .wl_en(wl_en_bist), .sae(sae_bist), .dout, .done, .pass
     );

@@ -8,6 +8,7 @@ module bist_sequence_tb;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
+    logic        ready = 1'b1;
     logic        test = 1'b0;
     logic [3:0]  a;
     logic [15:0] din, dout;

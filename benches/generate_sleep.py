@@ -1,0 +1,304 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# generate_sleep.py    types out the deep-sleep entry and exit decks
+# ----------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+HERE = pathlib.Path(__file__).parent
+
+sys.path.insert(0, str(HERE.parent))
+from acacia import nodes, retention  # noqa: E402
+from benches import generate  # noqa: E402
+from benches.generate import (COLUMNS, PERIOD, PHASE, PRECHARGE_END, ROWS,  # noqa: E402
+                              SAMPLE, SENSE_ON, STANDBY, WORDLINE_ON, WORDLINE_OFF,
+                              ASLEEP, AWAKE, banner, bist_block, checkerboard,
+                              macro_pins, macro_supplies, pin_mux, pwl, sleep_state_ic,
+                              title, wrapped)
+
+V_RET = retention.V_RET
+
+# Entry, ns: sleep rises with every pin at standby, and vdda falls to V_RET
+# after tSLP
+SLEEP_ON   = 2.0
+T_SLP      = 20.0
+VDDA_RAMP  = 10.0
+ENTRY_STOP = SLEEP_ON + T_SLP + VDDA_RAMP + 8.0
+
+# Exit, ns, from the hold's end state: the hold's current is taken first,
+# then vdda returns to vdd, sleep falls and one word is read once tWAKE
+# has passed at every corner
+HOLD_FROM  = 20.0
+HOLD_TO    = 100.0
+VDDA_UP    = 100.0
+SLEEP_OFF  = 120.0
+T_WAKE     = 50.0
+READ_START = SLEEP_OFF + T_WAKE + 5.0
+EXIT_STOP  = READ_START + SAMPLE + 0.5
+READ_ROW   = 5
+
+# a window ends this far before a source edge or the end of the run
+EDGE_GUARD = 0.1
+
+# Hold end states: vddp, the periphery, the logic and the bitlines
+STARTS = {"sleep_exit_zero": 0.0, "sleep_exit_low": 0.4}
+
+DOUTS = [f"dout{column}" for column in range(COLUMNS)]
+
+
+def column_path(column):
+    return nodes.Column(f"xmac.xcol{column}", flat=generate.FLAT)
+
+
+def cell_level(row, column, vdd):
+    return vdd if checkerboard(row, column, 0) else "0"
+
+
+def cells_ic(vdd):
+    lines = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            path = column_path(column)
+            high = checkerboard(row, column, 0)
+            q, qb = (vdd, "0") if high else ("0", vdd)
+            lines.append(f".ic v({path.cell(row, 'q')})={q} v({path.cell(row, 'qb')})={qb}")
+    return lines
+
+
+def nested(function, terms):
+    text = terms[0]
+    for term in terms[1:]:
+        text = f"{function}({text}, {term})"
+    return text
+
+
+# ============================================================================
+# Common parts
+# ============================================================================
+
+def supplies(vdda_points):
+    out = title("Supplies")
+    out.append("* The macro's vdd and vdda each pass a meter of their own, and the")
+    out.append("* isolation of pass and done sits on the macro's vdd. The self-test and")
+    out.append("* pin multiplexer are on vddp. vdda comes from the chip's regulator.")
+    out += ["Vvdd vdd 0 {vdd}", "Vmac vdd vdd_mac 0",
+            f"Vreg vdda_s 0 pwl({vdda_points})", "Vmac_a vdda_s vdda 0", "Vvss vss 0 0"]
+    return out
+
+
+def pins(steps, sleep_levels, sleep_start, self_test):
+    out = title("Pins through kit buffers")
+    out.append("* user pins, test and clk from the always-on domain; rst_n stays high")
+    out += ["Vlow low_s 0 0"] + (["Vhigh high_s 0 {vdd}"] if self_test else [])
+    for name, levels in steps.items():
+        out += pwl(f"S_{name}", f"{name}_s", levels)
+    out += pwl("S_sleep", "sleep_s", sleep_levels, start_level=sleep_start)
+    out.append("")
+    names = ["pre_n", "we", "wl_en", "sae"] + [f"a{bit}" for bit in range(4)]
+    names += [f"din{column}" for column in range(COLUMNS)]
+    for name in names:
+        source = f"{name}_s" if name in steps else "low_s"
+        out.append(f"XB_{name:<6} {name + '_pin':<10} {source:<9} vdd vss sg13g2_buf_1")
+    out.append(f"XB_{'test':<6} {'test':<10} {'low_s':<9} vdd vss sg13g2_buf_1")
+    if self_test:
+        out.append(f"XB_{'clk':<6} {'clk':<10} {'low_s':<9} vdd vss sg13g2_buf_1")
+        out.append(f"XB_{'rst_n':<6} {'rst_n':<10} {'high_s':<9} vdd vss sg13g2_buf_1")
+    out.append(f"XB_{'sleep':<6} {'sleep':<10} {'sleep_s':<9} vdd vss sg13g2_buf_1")
+    out.append("")
+    out.append("* dout into a flip-flop's D pin of the always-on domain, clock held low")
+    for column in range(COLUMNS):
+        out.append(f"XFF{column:<2} ffq{column} ffqn{column} vss dout{column} vdd vdd vss "
+                   "sg13g2_dfrbp_1")
+    return out
+
+
+def logic_and_macro(self_test):
+    if self_test:
+        out = title("Self-test and pin multiplexer on vddp")
+        out += bist_block("Xbist", "", "vdd_mac")
+        out += pin_mux("Xmux", "test", lambda pin: f"{pin}_pin", lambda pin: f"{pin}_bist",
+                       lambda pin: pin, "vddp")
+    else:
+        out = title("Pin multiplexer on vddp")
+        out.append("* ngspice stops with a time step too small about a nanosecond into")
+        out.append("* vddp's ramp from 0 V whenever the synthesised self-test is on vddp, so")
+        out.append("* the exit holds the multiplexer alone, its self-test side tied low.")
+        out.append("XTIE bist_low vddp vss sg13g2_tielo")
+        out += pin_mux("Xmux", "test", lambda pin: f"{pin}_pin", lambda pin: "bist_low",
+                       lambda pin: pin, "vddp")
+
+    out += title("Macro")
+    out.append(".include spice/acacia_latch.spice")
+    out.append("")
+    out += wrapped("Xmac", macro_pins() + macro_supplies(vdd="vdd_mac") + ["acacia_latch"])
+    return out
+
+
+def cell_checks(at):
+    """Bit errors over every cell from its nodes at one time."""
+    out = ["* every cell from its nodes"]
+    rows = []
+    for row in range(ROWS):
+        wrong = []
+        for column in range(COLUMNS):
+            path = column_path(column)
+            q, qb = f"q{row}_{column}", f"qb{row}_{column}"
+            out.append(f".meas tran {q} find v({path.cell(row, 'q')}) at={at:g}n")
+            out.append(f".meas tran {qb} find v({path.cell(row, 'qb')}) at={at:g}n")
+            high = checkerboard(row, column, 0)
+            wrong.append(f"({q} {'>' if high else '<'} {qb} ? 0 : 1)")
+        out.append(f".meas tran r{row} param='" + " + ".join(wrong) + "'")
+        rows.append(f"r{row}")
+    out.append(".meas tran cell_errors param='" + " + ".join(rows) + "'")
+    return out
+
+
+def wordline_checks(stop):
+    out = ["* largest wordline excursion while the row decoder selects no row"]
+    for row in range(ROWS):
+        out.append(f".meas tran w{row} max v(xmac.wl{row}) from=0 to={stop:g}n")
+    out.append(".meas tran wl_excursion_mv param='1000 * "
+               + nested("max", [f"w{row}" for row in range(ROWS)]) + "'")
+    return out
+
+
+def isolated_outputs(outputs, gated):
+    """Node iso: the highest output pin, counted only while ready is low
+    when gated is set."""
+    highest = nested("max", [f"v({name})" for name in outputs])
+    if gated:
+        return [f"Biso iso 0 v='v(ready) < vdd / 2 ? {highest} : 0'"]
+    return [f"Biso iso 0 v='{highest}'"]
+
+
+# ============================================================================
+# Entry deck
+# ============================================================================
+
+def entry_deck():
+    out = ["acacia_latch sleep_entry: standby, sleep, vdda to the retention level"]
+    out += banner("sleep_entry.sp", "entry into deep sleep from a read state")
+
+    vdda = (f"0 {{vdd}} {SLEEP_ON + T_SLP:g}n {{vdd}} "
+            f"{SLEEP_ON + T_SLP + VDDA_RAMP:g}n {V_RET:g}")
+    out += supplies(vdda)
+    out += pins({}, [(SLEEP_ON, 1)], 0, self_test=True)
+    out += logic_and_macro(self_test=True)
+
+    out.append("")
+    out.append("* Read before sleep, so every output latch holds a 1, with the cells")
+    out.append("* in the checkerboard. The operating point sets the rest.")
+    out += cells_ic("{vdd}")
+    for column in range(COLUMNS):
+        sense = column_path(column)
+        out.append(f".ic v({sense.sense('lat')})={{vdd}} v({sense.sense('lat_n')})=0")
+
+    out += title("Analysis")
+    out.append(".options reltol=1e-3")
+    out.append(f".tran 1n {ENTRY_STOP:g}n")
+
+    out += title("Measures")
+    out += isolated_outputs(DOUTS + ["pass_out", "done_out"], gated=False)
+    out.append("")
+    out += cell_checks(ENTRY_STOP - EDGE_GUARD)
+    out.append(".meas tran bit_errors param='cell_errors'")
+    out.append("")
+    out += wordline_checks(ENTRY_STOP)
+    out.append("")
+    out.append("* outputs from a nanosecond after sleep rose")
+    out.append(f".meas tran iso_max max v(iso) from={SLEEP_ON + 1:g}n to={ENTRY_STOP:g}n")
+    out.append(".meas tran isolation_max_mv param='1000 * iso_max'")
+    out.append(".meas tran clamp_on trig v(sleep) val='vdd / 2' rise=1 "
+               "targ v(xmac.clamp) val='vdd / 2' rise=1")
+    out.append(".meas tran clamp_on_ns param='1e9 * clamp_on'")
+    out.append(f".meas tran vddp_end find v(vddp) at={ENTRY_STOP:g}n")
+    out.append(".meas tran vddp_end_mv param='1000 * vddp_end'")
+    out += ["", ".end", ""]
+    return "\n".join(out)
+
+
+# ============================================================================
+# Exit decks
+# ============================================================================
+
+def read_steps():
+    start = READ_START
+    steps = {"pre_n": [(start + PRECHARGE_END, 1), (start + STANDBY, 0)],
+             "wl_en": [(start + WORDLINE_ON, 1), (start + WORDLINE_OFF, 0)],
+             "sae": [(start + SENSE_ON, 1), (start + STANDBY, 0)]}
+    for bit in range(4):
+        if (READ_ROW >> bit) & 1:
+            steps[f"a{bit}"] = [(start + PRECHARGE_END, 1)]
+    return steps
+
+
+def exit_deck(name, level):
+    out = [f"acacia_latch {name}: exit from deep sleep with vddp at {level:g} V, one read"]
+    out += banner(f"{name}.sp", f"deep-sleep exit from {level:g} V and one read")
+
+    vdda = f"0 {V_RET:g} {VDDA_UP:g}n {V_RET:g} {VDDA_UP + 10:g}n {{vdd}}"
+    out += supplies(vdda)
+    out += pins(read_steps(), [(SLEEP_OFF, 0)], 1, self_test=False)
+    out += logic_and_macro(self_test=False)
+
+    out.append("")
+    out.append("* End of a hold that lasts far longer than any run: the cells at V_RET,")
+    out.append(f"* vddp and every bitline at {level:g} V. The operating point holds these")
+    out.append("* nodes and settles the periphery and the logic on that vddp.")
+    out += cells_ic(f"{V_RET:g}")
+    out.append(f".ic v(vddp)={level:g}")
+    for column in range(COLUMNS):
+        out.append(f".ic v(xmac.bl{column})={level:g} v(xmac.blb{column})={level:g}")
+
+    out += title("Analysis")
+    out.append(".options reltol=1e-3")
+    out.append(f".tran 1n {EXIT_STOP:g}n")
+
+    out += title("Measures")
+    out += isolated_outputs(DOUTS, gated=True)
+    out.append("")
+    out.append("* deep-sleep current, vdd and vdda of the macro, self-test gated")
+    out.append(f".meas tran hold_vdd  avg i(Vmac)   from={HOLD_FROM:g}n to={HOLD_TO:g}n")
+    out.append(f".meas tran hold_vdda avg i(Vmac_a) from={HOLD_FROM:g}n to={HOLD_TO:g}n")
+    out.append(".meas tran sleep_current_na param='1e9 * (hold_vdd + hold_vdda)'")
+    out.append("")
+    out.append("* wake; the macro's vdd feeds only the header, the sleep control and")
+    out.append("* the isolation gates, so its peak after sleep falls is the header's")
+    out.append(".meas tran wake trig v(sleep) val='vdd / 2' fall=1 targ v(ready) val='vdd / 2' rise=1")
+    out.append(".meas tran twake_ns param='1e9 * wake'")
+    out.append(".meas tran ramp trig v(sleep) val='vdd / 2' fall=1 "
+               "targ v(vddp) val='0.95 * vdd' rise=1")
+    out.append(".meas tran vddp_ramp_ns param='1e9 * ramp'")
+    out.append(".meas tran clamp_margin_ns param='twake_ns - vddp_ramp_ns'")
+    out.append(f".meas tran header_peak max i(Vmac) from={SLEEP_OFF:g}n to={READ_START:g}n")
+    out.append(".meas tran header_peak_ma param='1000 * header_peak'")
+    out.append(f".meas tran iso_max max v(iso) from=0 to={READ_START:g}n")
+    out.append(".meas tran isolation_max_mv param='1000 * iso_max'")
+    out.append("")
+    out += wordline_checks(READ_START + WORDLINE_ON - EDGE_GUARD)
+    out.append("")
+    out.append(f"* word {READ_ROW} read after ready")
+    wrong = []
+    for column in range(COLUMNS):
+        out.append(f".meas tran d{column} find v(dout{column}) at={READ_START + SAMPLE:g}n")
+        high = checkerboard(READ_ROW, column, 0)
+        wrong.append(f"(d{column} {'<' if high else '>'} vdd / 2 ? 1 : 0)")
+    out.append(".meas tran read_errors param='" + " + ".join(wrong) + "'")
+    out.append("")
+    out += cell_checks(EXIT_STOP - EDGE_GUARD)
+    out.append(".meas tran bit_errors param='cell_errors + read_errors'")
+    out += ["", ".end", ""]
+    return "\n".join(out)
+
+
+def decks():
+    found = {"sleep_entry.sp": entry_deck()}
+    for name, level in STARTS.items():
+        found[f"{name}.sp"] = exit_deck(name, level)
+    return found
+
+
+if __name__ == "__main__":
+    for name, text in decks().items():
+        (HERE / name).write_text(text)
