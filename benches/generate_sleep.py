@@ -13,15 +13,21 @@ from acacia import nodes, retention  # noqa: E402
 from benches import generate  # noqa: E402
 from benches.generate import (COLUMNS, PERIOD, PHASE, PRECHARGE_END, ROWS,  # noqa: E402
                               SAMPLE, SENSE_ON, STANDBY, WORDLINE_ON, WORDLINE_OFF,
-                              ASLEEP, AWAKE, banner, bist_block, checkerboard,
+                              ASLEEP, AWAKE, banner, checkerboard,
                               macro_pins, macro_supplies, pin_mux, pwl, sleep_state_ic,
                               title, wrapped)
 
 V_RET = retention.V_RET
 
-# Entry, ns: sleep rises with every pin at standby, and vdda falls to V_RET
-# after tSLP
-SLEEP_ON   = 2.0
+# sleep control just after power-up with sleep low: header on, clamps on
+POWER_UP = tuple((node, 1 - level) if node in ("xslp.rc", "xslp.rc_n", "xslp.rc_ok", "clamp")
+                 else (node, level) for node, level in AWAKE)
+
+# Entry, ns: the macro wakes from power-up, reads one word so that half
+# the outputs are high, then sleep rises with every pin at standby, and
+# vdda falls to V_RET after tSLP
+ENTRY_READ = 30.0
+SLEEP_ON   = 40.0
 T_SLP      = 20.0
 VDDA_RAMP  = 10.0
 ENTRY_STOP = SLEEP_ON + T_SLP + VDDA_RAMP + 8.0
@@ -80,17 +86,17 @@ def nested(function, terms):
 def supplies(vdda_points):
     out = title("Supplies")
     out.append("* The macro's vdd and vdda each pass a meter of their own, and the")
-    out.append("* isolation of pass and done sits on the macro's vdd. The self-test and")
-    out.append("* pin multiplexer are on vddp. vdda comes from the chip's regulator.")
+    out.append("* isolation of pass and done sits on the macro's vdd. vdda comes from")
+    out.append("* the chip's regulator.")
     out += ["Vvdd vdd 0 {vdd}", "Vmac vdd vdd_mac 0",
             f"Vreg vdda_s 0 pwl({vdda_points})", "Vmac_a vdda_s vdda 0", "Vvss vss 0 0"]
     return out
 
 
-def pins(steps, sleep_levels, sleep_start, self_test):
+def pins(steps, sleep_levels, sleep_start):
     out = title("Pins through kit buffers")
-    out.append("* user pins, test and clk from the always-on domain; rst_n stays high")
-    out += ["Vlow low_s 0 0"] + (["Vhigh high_s 0 {vdd}"] if self_test else [])
+    out.append("* user pins and test from the always-on domain")
+    out += ["Vlow low_s 0 0"]
     for name, levels in steps.items():
         out += pwl(f"S_{name}", f"{name}_s", levels)
     out += pwl("S_sleep", "sleep_s", sleep_levels, start_level=sleep_start)
@@ -101,9 +107,6 @@ def pins(steps, sleep_levels, sleep_start, self_test):
         source = f"{name}_s" if name in steps else "low_s"
         out.append(f"XB_{name:<6} {name + '_pin':<10} {source:<9} vdd vss sg13g2_buf_1")
     out.append(f"XB_{'test':<6} {'test':<10} {'low_s':<9} vdd vss sg13g2_buf_1")
-    if self_test:
-        out.append(f"XB_{'clk':<6} {'clk':<10} {'low_s':<9} vdd vss sg13g2_buf_1")
-        out.append(f"XB_{'rst_n':<6} {'rst_n':<10} {'high_s':<9} vdd vss sg13g2_buf_1")
     out.append(f"XB_{'sleep':<6} {'sleep':<10} {'sleep_s':<9} vdd vss sg13g2_buf_1")
     out.append("")
     out.append("* dout into a flip-flop's D pin of the always-on domain, clock held low")
@@ -113,20 +116,21 @@ def pins(steps, sleep_levels, sleep_start, self_test):
     return out
 
 
-def logic_and_macro(self_test):
-    if self_test:
-        out = title("Self-test and pin multiplexer on vddp")
-        out += bist_block("Xbist", "", "vdd_mac")
-        out += pin_mux("Xmux", "test", lambda pin: f"{pin}_pin", lambda pin: f"{pin}_bist",
-                       lambda pin: pin, "vddp")
-    else:
-        out = title("Pin multiplexer on vddp")
-        out.append("* ngspice stops with a time step too small about a nanosecond into")
-        out.append("* vddp's ramp from 0 V whenever the synthesised self-test is on vddp, so")
-        out.append("* the exit holds the multiplexer alone, its self-test side tied low.")
-        out.append("XTIE bist_low vddp vss sg13g2_tielo")
-        out += pin_mux("Xmux", "test", lambda pin: f"{pin}_pin", lambda pin: "bist_low",
-                       lambda pin: pin, "vddp")
+def logic_and_macro():
+    out = title("Pin multiplexer and gated outputs on vddp")
+    out.append("* ngspice stopped, or crawled at under a nanosecond a minute, whenever the")
+    out.append("* synthesised self-test sat on a vddp that ramped or fell, so these decks")
+    out.append("* hold the pin multiplexer alone, its self-test side tied low. Tie-high")
+    out.append("* cells on vddp stand in for pass and done after a passing test, high at")
+    out.append("* entry and following vddp down, into the isolation gates on vdd.")
+    out.append("XTIE_low  bist_low  vddp vss sg13g2_tielo")
+    out += pin_mux("Xmux", "test", lambda pin: f"{pin}_pin", lambda pin: "bist_low",
+                   lambda pin: pin, "vddp")
+    out.append("")
+    for name in ("pass", "done"):
+        out.append(f"XTIE_{name} {name}_hi vddp vss sg13g2_tiehi")
+        out.append(f"XISO_{name} {name}_hi ready {name}_out vdd_mac vss isolation_gate")
+    out.append("")
 
     out += title("Macro")
     out.append(".include spice/acacia_latch.spice")
@@ -154,12 +158,23 @@ def cell_checks(at):
     return out
 
 
-def wordline_checks(stop):
+def wordline_checks(start, stop):
     out = ["* largest wordline excursion while the row decoder selects no row"]
     for row in range(ROWS):
-        out.append(f".meas tran w{row} max v(xmac.wl{row}) from=0 to={stop:g}n")
+        out.append(f".meas tran w{row} max v(xmac.wl{row}) from={start:g}n to={stop:g}n")
     out.append(".meas tran wl_excursion_mv param='1000 * "
                + nested("max", [f"w{row}" for row in range(ROWS)]) + "'")
+    return out
+
+
+def read_checks(start):
+    out = [f"* word {READ_ROW} read after ready"]
+    wrong = []
+    for column in range(COLUMNS):
+        out.append(f".meas tran d{column} find v(dout{column}) at={start + SAMPLE:g}n")
+        high = checkerboard(READ_ROW, column, 0)
+        wrong.append(f"(d{column} {'<' if high else '>'} vdd / 2 ? 1 : 0)")
+    out.append(".meas tran read_errors param='" + " + ".join(wrong) + "'")
     return out
 
 
@@ -177,34 +192,36 @@ def isolated_outputs(outputs, gated):
 # ============================================================================
 
 def entry_deck():
-    out = ["acacia_latch sleep_entry: standby, sleep, vdda to the retention level"]
-    out += banner("sleep_entry.sp", "entry into deep sleep from a read state")
+    out = ["acacia_latch sleep_entry: wake, one read, sleep, vdda to the retention level"]
+    out += banner("sleep_entry.sp", "entry into deep sleep after a read")
 
     vdda = (f"0 {{vdd}} {SLEEP_ON + T_SLP:g}n {{vdd}} "
             f"{SLEEP_ON + T_SLP + VDDA_RAMP:g}n {V_RET:g}")
     out += supplies(vdda)
-    out += pins({}, [(SLEEP_ON, 1)], 0, self_test=True)
-    out += logic_and_macro(self_test=True)
+    out += pins(read_steps(ENTRY_READ), [(SLEEP_ON, 1)], 0)
+    out += logic_and_macro()
 
     out.append("")
-    out.append("* Read before sleep, so every output latch holds a 1, with the cells")
-    out.append("* in the checkerboard. The operating point sets the rest.")
+    out.append("* The operating point of the awake macro ended in minutes of gmin")
+    out.append("* stepping, so the run starts without one, as at power-up: vddp and the")
+    out.append("* periphery at 0 V, the header on, the clamps on until the delay has run")
+    out.append("* out, and the cells in the checkerboard.")
+    out += sleep_state_ic("xmac", "ready", POWER_UP)
     out += cells_ic("{vdd}")
-    for column in range(COLUMNS):
-        sense = column_path(column)
-        out.append(f".ic v({sense.sense('lat')})={{vdd}} v({sense.sense('lat_n')})=0")
 
     out += title("Analysis")
     out.append(".options reltol=1e-3")
-    out.append(f".tran 1n {ENTRY_STOP:g}n")
+    out.append(f".tran 1n {ENTRY_STOP:g}n uic")
 
     out += title("Measures")
     out += isolated_outputs(DOUTS + ["pass_out", "done_out"], gated=False)
     out.append("")
-    out += cell_checks(ENTRY_STOP - EDGE_GUARD)
-    out.append(".meas tran bit_errors param='cell_errors'")
+    out += read_checks(ENTRY_READ)
     out.append("")
-    out += wordline_checks(ENTRY_STOP)
+    out += cell_checks(ENTRY_STOP - EDGE_GUARD)
+    out.append(".meas tran bit_errors param='cell_errors + read_errors'")
+    out.append("")
+    out += wordline_checks(SLEEP_ON, ENTRY_STOP)
     out.append("")
     out.append("* outputs from a nanosecond after sleep rose")
     out.append(f".meas tran iso_max max v(iso) from={SLEEP_ON + 1:g}n to={ENTRY_STOP:g}n")
@@ -212,7 +229,7 @@ def entry_deck():
     out.append(".meas tran clamp_on trig v(sleep) val='vdd / 2' rise=1 "
                "targ v(xmac.clamp) val='vdd / 2' rise=1")
     out.append(".meas tran clamp_on_ns param='1e9 * clamp_on'")
-    out.append(f".meas tran vddp_end find v(vddp) at={ENTRY_STOP:g}n")
+    out.append(f".meas tran vddp_end find v(vddp) at={ENTRY_STOP - EDGE_GUARD:g}n")
     out.append(".meas tran vddp_end_mv param='1000 * vddp_end'")
     out += ["", ".end", ""]
     return "\n".join(out)
@@ -222,8 +239,7 @@ def entry_deck():
 # Exit decks
 # ============================================================================
 
-def read_steps():
-    start = READ_START
+def read_steps(start):
     steps = {"pre_n": [(start + PRECHARGE_END, 1), (start + STANDBY, 0)],
              "wl_en": [(start + WORDLINE_ON, 1), (start + WORDLINE_OFF, 0)],
              "sae": [(start + SENSE_ON, 1), (start + STANDBY, 0)]}
@@ -239,8 +255,8 @@ def exit_deck(name, level):
 
     vdda = f"0 {V_RET:g} {VDDA_UP:g}n {V_RET:g} {VDDA_UP + 10:g}n {{vdd}}"
     out += supplies(vdda)
-    out += pins(read_steps(), [(SLEEP_OFF, 0)], 1, self_test=False)
-    out += logic_and_macro(self_test=False)
+    out += pins(read_steps(READ_START), [(SLEEP_OFF, 0)], 1)
+    out += logic_and_macro()
 
     out.append("")
     out.append("* End of a hold that lasts far longer than any run: the cells at V_RET,")
@@ -256,7 +272,7 @@ def exit_deck(name, level):
     out.append(f".tran 1n {EXIT_STOP:g}n")
 
     out += title("Measures")
-    out += isolated_outputs(DOUTS, gated=True)
+    out += isolated_outputs(DOUTS + ["pass_out", "done_out"], gated=True)
     out.append("")
     out.append("* deep-sleep current, vdd and vdda of the macro, self-test gated")
     out.append(f".meas tran hold_vdd  avg i(Vmac)   from={HOLD_FROM:g}n to={HOLD_TO:g}n")
@@ -276,15 +292,9 @@ def exit_deck(name, level):
     out.append(f".meas tran iso_max max v(iso) from=0 to={READ_START:g}n")
     out.append(".meas tran isolation_max_mv param='1000 * iso_max'")
     out.append("")
-    out += wordline_checks(READ_START + WORDLINE_ON - EDGE_GUARD)
+    out += wordline_checks(0, READ_START + WORDLINE_ON - EDGE_GUARD)
     out.append("")
-    out.append(f"* word {READ_ROW} read after ready")
-    wrong = []
-    for column in range(COLUMNS):
-        out.append(f".meas tran d{column} find v(dout{column}) at={READ_START + SAMPLE:g}n")
-        high = checkerboard(READ_ROW, column, 0)
-        wrong.append(f"(d{column} {'<' if high else '>'} vdd / 2 ? 1 : 0)")
-    out.append(".meas tran read_errors param='" + " + ".join(wrong) + "'")
+    out += read_checks(READ_START)
     out.append("")
     out += cell_checks(EXIT_STOP - EDGE_GUARD)
     out.append(".meas tran bit_errors param='cell_errors + read_errors'")

@@ -21,7 +21,7 @@ XP2 s2 s1    vdd vdd sg13_lv_pmos w=8.00u l=0.13u
 * pull-down lowers the header's gate over a few ns at exit, so that the
 * inrush into an empty vddp stays at a few mA.
 XN3 header_gate s2 vss vss sg13_lv_nmos w=1.00u l=0.13u
-XP3 header_gate s2 vdd vdd sg13_lv_pmos w=16.0u l=0.13u   ; about 2 pF of header gate
+XP3 header_gate s2 vdd vdd sg13_lv_pmos w=16.0u l=0.13u   ; about 4 pF of header gate
 
 * ============================================================================
 * Release delay
