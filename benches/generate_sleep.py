@@ -44,6 +44,9 @@ READ_START = SLEEP_OFF + T_WAKE + 5.0
 EXIT_STOP  = READ_START + SAMPLE + 0.5
 READ_ROW   = 5
 
+# vddp ramps within 5 ns and ready rises after 8 ns at every corner
+ISOLATION_SPAN = 6.0
+
 # a window ends this far before a source edge or the end of the run
 EDGE_GUARD = 0.1
 
@@ -178,13 +181,16 @@ def read_checks(start):
     return out
 
 
-def isolated_outputs(outputs, gated):
-    """Node iso: the highest output pin, counted only while ready is low
-    when gated is set."""
-    highest = nested("max", [f"v({name})" for name in outputs])
-    if gated:
-        return [f"Biso iso 0 v='v(ready) < vdd / 2 ? {highest} : 0'"]
-    return [f"Biso iso 0 v='{highest}'"]
+def isolated_outputs(start, stop):
+    """Highest isolated output pin in a window. Each pin has its own
+    measure, because a behavioural max() of the pins has kinks that stopped
+    the run with a time step too small."""
+    out = []
+    for name in DOUTS + ["pass_out", "done_out"]:
+        out.append(f".meas tran o_{name} max v({name}) from={start:g}n to={stop:g}n")
+    highest = nested("max", [f"o_{name}" for name in DOUTS + ["pass_out", "done_out"]])
+    out.append(f".meas tran isolation_max_mv param='1000 * {highest}'")
+    return out
 
 
 # ============================================================================
@@ -214,8 +220,6 @@ def entry_deck():
     out.append(f".tran 1n {ENTRY_STOP:g}n uic")
 
     out += title("Measures")
-    out += isolated_outputs(DOUTS + ["pass_out", "done_out"], gated=False)
-    out.append("")
     out += read_checks(ENTRY_READ)
     out.append("")
     out += cell_checks(ENTRY_STOP - EDGE_GUARD)
@@ -223,12 +227,14 @@ def entry_deck():
     out.append("")
     out += wordline_checks(SLEEP_ON, ENTRY_STOP)
     out.append("")
-    out.append("* outputs from a nanosecond after sleep rose")
-    out.append(f".meas tran iso_max max v(iso) from={SLEEP_ON + 1:g}n to={ENTRY_STOP:g}n")
-    out.append(".meas tran isolation_max_mv param='1000 * iso_max'")
-    out.append(".meas tran clamp_on trig v(sleep) val='vdd / 2' rise=1 "
-               "targ v(xmac.clamp) val='vdd / 2' rise=1")
+    out.append("* outputs in the hold, from vdda's fall on")
+    out += isolated_outputs(SLEEP_ON + T_SLP, ENTRY_STOP)
+    out.append(f".meas tran clamp_on trig v(sleep) val='vdd / 2' rise=1 td={SLEEP_ON - 1:g}n "
+               f"targ v(xmac.clamp) val='vdd / 2' rise=1 td={SLEEP_ON - 1:g}n")
     out.append(".meas tran clamp_on_ns param='1e9 * clamp_on'")
+    out.append(f".meas tran isolate trig v(sleep) val='vdd / 2' rise=1 td={SLEEP_ON - 1:g}n "
+               f"targ v(dout0) val='vdd / 2' fall=1 td={SLEEP_ON - 1:g}n")
+    out.append(".meas tran isolate_ns param='1e9 * isolate'")
     out.append(f".meas tran vddp_end find v(vddp) at={ENTRY_STOP - EDGE_GUARD:g}n")
     out.append(".meas tran vddp_end_mv param='1000 * vddp_end'")
     out += ["", ".end", ""]
@@ -272,8 +278,6 @@ def exit_deck(name, level):
     out.append(f".tran 1n {EXIT_STOP:g}n")
 
     out += title("Measures")
-    out += isolated_outputs(DOUTS + ["pass_out", "done_out"], gated=True)
-    out.append("")
     out.append("* deep-sleep current, vdd and vdda of the macro, self-test gated")
     out.append(f".meas tran hold_vdd  avg i(Vmac)   from={HOLD_FROM:g}n to={HOLD_TO:g}n")
     out.append(f".meas tran hold_vdda avg i(Vmac_a) from={HOLD_FROM:g}n to={HOLD_TO:g}n")
@@ -289,8 +293,8 @@ def exit_deck(name, level):
     out.append(".meas tran clamp_margin_ns param='twake_ns - vddp_ramp_ns'")
     out.append(f".meas tran header_peak max i(Vmac) from={SLEEP_OFF:g}n to={READ_START:g}n")
     out.append(".meas tran header_peak_ma param='1000 * header_peak'")
-    out.append(f".meas tran iso_max max v(iso) from=0 to={READ_START:g}n")
-    out.append(".meas tran isolation_max_mv param='1000 * iso_max'")
+    out.append("* outputs in the hold and through vddp's ramp, up to the earliest ready")
+    out += isolated_outputs(0, SLEEP_OFF + ISOLATION_SPAN)
     out.append("")
     out += wordline_checks(0, READ_START + WORDLINE_ON - EDGE_GUARD)
     out.append("")

@@ -48,7 +48,7 @@ XNCB cm    rc_ok vss vss sg13_lv_nmos w=1.00u l=0.13u
 XPCA clamp awake vdd vdd sg13_lv_pmos w=2.00u l=0.13u   ; 16 clamp gates and 120 um of line
 XPCB clamp rc_ok vdd vdd sg13_lv_pmos w=2.00u l=0.13u
 
-XNY ready clamp vss vss sg13_lv_nmos w=0.50u l=0.13u
-XPY ready clamp vdd vdd sg13_lv_pmos w=1.00u l=0.13u   ; 18 isolation gates and the pin
+XNY ready clamp vss vss sg13_lv_nmos w=1.00u l=0.13u
+XPY ready clamp vdd vdd sg13_lv_pmos w=2.00u l=0.13u   ; 18 isolation gates, 100 um of line and the pin
 
 .ends sleep_control
