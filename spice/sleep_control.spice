@@ -18,10 +18,10 @@ XN2 s2 s1    vss vss sg13_lv_nmos w=4.00u l=0.13u
 XP2 s2 s1    vdd vdd sg13_lv_pmos w=8.00u l=0.13u
 
 * The pull-up turns the header off within a nanosecond at entry. The weak
-* pull-down lowers the header's gate over a few ns at exit, so that the
+* pull-down lowers its gate over a nanosecond or two at exit, so that the
 * inrush into an empty vddp stays at a few mA.
-XN3 header_gate s2 vss vss sg13_lv_nmos w=1.00u l=0.13u
-XP3 header_gate s2 vdd vdd sg13_lv_pmos w=16.0u l=0.13u   ; about 4 pF of header gate
+XN3 header_gate s2 vss vss sg13_lv_nmos w=2.00u l=0.13u
+XP3 header_gate s2 vdd vdd sg13_lv_pmos w=16.0u l=0.13u   ; about 1.5 pF of header gate
 
 * ============================================================================
 * Release delay
