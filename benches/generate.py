@@ -81,7 +81,6 @@ def macro_supplies(prefix="", vdd="vdd", vdda="vdda"):
 # decks that start without an operating point. ready is the macro's pin.
 AWAKE = (("xslp.awake", 1), ("xslp.s1", 0), ("xslp.s2", 1), ("header_gate", 0),
          ("xslp.rc", 1), ("xslp.rc_n", 0), ("xslp.rc_ok", 1), ("clamp", 0))
-ASLEEP = tuple((node, 1 - level) for node, level in AWAKE)
 
 
 def sleep_state_ic(instance, ready, state, vdd="{vdd}"):

@@ -11,11 +11,10 @@ HERE = pathlib.Path(__file__).parent
 sys.path.insert(0, str(HERE.parent))
 from acacia import nodes, retention  # noqa: E402
 from benches import generate  # noqa: E402
-from benches.generate import (COLUMNS, PERIOD, PHASE, PRECHARGE_END, ROWS,  # noqa: E402
-                              SAMPLE, SENSE_ON, STANDBY, WORDLINE_ON, WORDLINE_OFF,
-                              ASLEEP, AWAKE, banner, checkerboard,
-                              macro_pins, macro_supplies, pin_mux, pwl, sleep_state_ic,
-                              title, wrapped)
+from benches.generate import (AWAKE, COLUMNS, PRECHARGE_END, ROWS, SAMPLE,  # noqa: E402
+                              SENSE_ON, STANDBY, WORDLINE_OFF, WORDLINE_ON, banner,
+                              checkerboard, macro_pins, macro_supplies, pin_mux, pwl,
+                              sleep_state_ic, title, wrapped)
 
 V_RET = retention.V_RET
 
@@ -58,10 +57,6 @@ DOUTS = [f"dout{column}" for column in range(COLUMNS)]
 
 def column_path(column):
     return nodes.Column(f"xmac.xcol{column}", flat=generate.FLAT)
-
-
-def cell_level(row, column, vdd):
-    return vdd if checkerboard(row, column, 0) else "0"
 
 
 def cells_ic(vdd):
@@ -121,8 +116,8 @@ def pins(steps, sleep_levels, sleep_start):
 
 def logic_and_macro():
     out = title("Pin multiplexer and gated outputs on vddp")
-    out.append("* ngspice stopped, or crawled at under a nanosecond a minute, whenever the")
-    out.append("* synthesised self-test sat on a vddp that ramped or fell, so these decks")
+    out.append("* ngspice stopped, or crawled at a few nanoseconds in ten minutes, whenever")
+    out.append("* the synthesised self-test sat on a vddp that ramped, so these decks")
     out.append("* hold the pin multiplexer alone, its self-test side tied low. Tie-high")
     out.append("* cells on vddp stand in for pass and done after a passing test, high at")
     out.append("* entry and following vddp down, into the isolation gates on vdd.")
