@@ -322,3 +322,74 @@ column has no such net, and the critical-charge and predictor benches
 stopped with ``column has no net vdd``. The strike writer now takes the
 cells' supply (vdda) wherever the column has that port, with a test on a
 flat netlist with split supplies.
+
+16. Array deck stopped with vddp set by an initial condition
+============================================================
+
+The first array deck with the header set vddp to vdd by ``.ic`` in its
+``uic`` start, while every periphery node started at 0 V. The run stopped
+at 14 ns at ss_cold with ``timestep too small``. vddp now starts at 0 V with
+the header on and charges in about 0.1 ns, as at power-up.
+
+17. Release delay lost its initial state
+========================================
+
+With the cap_cmim's top plate on the RC node of the release delay, the
+``.ic`` on that node was lost, because the model holds the charge on an
+internal node behind 55 mOhm. The clamps stayed on and every read failed.
+The top plate now goes to vss, as in the cells.
+
+18. Long-channel header stopped the simulator
+=============================================
+
+A wide header with a 0.30 um channel (tt, ss_cold) or a 0.50 um channel
+(sf_cold) stopped ngspice with ``timestep too small`` while vddp ramped or
+fell through it. The header is now two minimum-length devices in series,
+with a 2 um gate pull-down, which runs at every corner. The longer channel
+had the lower off current (631 nA of deep-sleep current at ff_hot against
+698 nA), so the choice costs leakage.
+
+19. Behavioural maximum of the isolated outputs
+===============================================
+
+A behavioural source taking ``max()`` over the isolated output pins has
+kinks that stopped the entry deck at sf_cold. Each pin now has its own
+measure, and the largest is taken in a ``.meas`` expression.
+
+20. Operating point of the awake macro
+======================================
+
+The entry deck's operating point, with the macro awake, ended in minutes of
+gmin stepping. The entry now starts at power-up with the clamps on, reads
+one word and then goes to sleep.
+
+21. Isolation window opened before ready fell
+=============================================
+
+The entry deck's first isolation window started 1 ns after sleep rose and
+caught outputs still high (1087 mV) at ss_cold, where ready falls about
+1 ns after sleep. The ready driver was doubled, and the window now covers
+the hold only.
+
+22. Self-test on a ramping vddp
+===============================
+
+With the synthesised self-test on vddp in the deep-sleep decks, ngspice
+stopped with ``timestep too small``, or advanced a few nanoseconds in ten
+minutes, while vddp ramped (sf_cold and tt, entry and exit). It is not
+fixed. The deep-sleep decks hold the pin multiplexer on vddp with tie cells
+standing in for pass and done, and the self-test's reset while ready is low
+is shown in Icarus by the wake test. This stands in ``signoff/pending``.
+
+23. Exit deck without an operating point
+========================================
+
+The exit deck from 0 V spends a third of its run in the operating point
+(28 s of 82 s at tt, ``.options acct``), which ends in dynamic gmin
+stepping. To save CPU time, a copy started with ``uic`` from the sleeping
+state of the sleep control and isolation gates, every other periphery node
+at 0 V. It stopped at 136 ns with ``timestep too small`` at a pin buffer's
+inner node, after 413 s of CPU time, so it was not taken. The sparse solver
+halved the transient's Newton iterations (1345 against 2560) and gave the
+same figures, but its operating point took 65 s against 28 s, so it was not
+taken either.
