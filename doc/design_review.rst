@@ -193,3 +193,65 @@ built. The table below keeps one row for each finding and what covers it.
        is in ``doc/failures.rst``, section 5; CI's wall and CPU time are
        measured on a clean clone
 
+
+4. Findings of the deep-sleep review
+====================================
+
+The deep-sleep mode and the drawn macro were reviewed before the mode was
+built. The table below keeps one row for each finding, with its severity and
+what covers it. The drawn macro comes after the mode, so finding 19 stays
+open until it is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 14 24 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - the exit from deep sleep is never simulated from a collapsed vddp,
+       because vddp falls over tens to hundreds of microseconds
+     - a hazard never tested
+     - the exit decks set the hold's end state by initial conditions,
+       vddp, periphery, logic and bitlines at 0 V in one and at 0.4 V in the
+       other, and start the exit from it; a fault releases the clamps with
+       sleep
+     - ``sleep_exit_zero`` and ``sleep_exit_low`` at every corner in CI
+       (wordline excursion, bit errors, isolated outputs, tWAKE, header
+       current); the ``clamp_early`` fault fails ``wordline_exit_zero``
+   * - 17
+     - a split supply puts the array's wells and the periphery's wells on
+       different nets 0.71 um apart, which breaks NW.b1
+     - breaks DRC of the column
+     - the column is drawn with vdda and vddp rails and 1.81 um between the
+       array's wells and the precharge's well
+     - ``signoff run signoff/column.toml`` (DRC, LVS, access on the
+       extracted column, the layout fault) in CI
+   * - 18
+     - the gated self-test's outputs float into the always-on logic, and its
+       flip-flops power up at random, so done and pass can report a test
+       that never ran
+     - crowbar current far above the deep-sleep budget, and a false pass
+       at wake
+     - isolation gates on vdd hold dout, pass and done low while ready is
+       low, and the self-test is held in reset while ready is low
+     - the isolation rows of the three deep-sleep decks at every corner;
+       ``bist_wake`` in Icarus (unknown flip-flops, no reset pulse)
+   * - 19
+     - the self-test does not fit inside a 14,000 um2 macro
+     - breaks the macro's area
+     - the self-test stays a separate routed block, powered from the
+       macro's vddp output
+     - open: the macro is not drawn yet; the decks place the self-test's
+       netlist beside the macro on vddp
+   * - 20
+     - new checks push CI past what 2 cores finish in 120 minutes
+     - breaks landing
+     - new checks add at most 10 % to CI's CPU time against a clean clone
+       of commit 05e9f8f on the same machine, paid for by savings elsewhere
+     - CI's CPU time of both commits, measured with ``/usr/bin/time`` on
+       clean clones; the critical-charge search now runs one ngspice
+       session per struck site (``doc/failures.rst``)
