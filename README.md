@@ -4,6 +4,8 @@ acacia-latch is a 256-bit static RAM macro (16 words of 16 bits) on IHP SG13G2 f
 
 The macro runs from 1.08 V to 1.32 V and from 0 C to 70 C. Precharge, wordline enable and sense enable are pins timed by the user, so the analog core has no clock or timing chain of its own.
 
+In deep sleep the cells keep their data on their own supply (vdda) at the retention level V_RET of 1.06 V, while a PMOS header switches the periphery's supply (vddp) off, clamps hold every wordline low and isolation gates hold every output low.
+
 ## 1. Block diagram
 
 One word is one row, so there is no column multiplexer. Every column has its own precharge, write driver and sense amplifier.
@@ -38,6 +40,10 @@ The blocks are hand-written SPICE subcircuits, one a file in `spice/`.
 | row_decoder | `spice/row_decoder.spice` | NAND predecode and NOR2 final stage |
 | wordline_driver | `spice/wordline_driver.spice` | two-stage driver for 32 access gates and 74 um of wire |
 | control_driver | `spice/control_driver.spice` | two-stage driver of pre_n, we or sae across the 16 columns |
+| power_header | `spice/power_header.spice` | PMOS header from vdd to the periphery's vddp |
+| sleep_control | `spice/sleep_control.spice` | header gate, release delay of the wordline clamps and ready, on vdd |
+| wordline_clamp | `spice/wordline_clamp.spice` | NMOS that holds a wordline low in deep sleep |
+| isolation_gate | `spice/isolation_gate.spice` | AND gate on vdd that holds an output low while ready is low |
 | acacia_latch | `spice/acacia_latch.spice` | top level, typed out by `spice/acacia_latch.py` |
 
 The column is drawn by Magic Tcl scripts in `layout/`, one a block, from the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim). Every device size is read from the block's subcircuit by `layout/sizes.tcl`, so a size changed in `spice/` reaches the layout. `make gds` writes `build/gds/column.gds`, which is not committed.
@@ -55,7 +61,8 @@ Every bench that holds the column simulates its flat extraction (capacitance onl
 
 | Item | Drawn |
 |---|---|
-| column | 5.04 um x 118.59 um, 597.7 um2 |
+| column | 5.04 um x 119.69 um, 603.2 um2 |
+| gap between the array's and the precharge's wells (vdda and vddp, rule NW.b1) | 1.81 um |
 | cell pitch | 5.04 um x 4.60 um, 23.2 um2 |
 | cap_cmim | 3.60 um x 3.16 um, 11.4 um2, 17.6 fF at typical (ngspice AC run of the kit's model) |
 | sense amplifier | 5.04 um x 30.74 um |
@@ -77,7 +84,11 @@ The pins are listed below. Every pin is active high except pre_n, and standby is
 | wl_en | in | wordline enable |
 | sae | in | sense enable |
 | dout0..dout15 | out | read data, held while sae is low |
-| vdd, vss | supply | 1.08 V to 1.32 V |
+| sleep | in | deep sleep: header off, wordlines clamped low, outputs isolated low |
+| ready | out | high once vddp is up and the clamps have released, low in deep sleep |
+| vdd, vss | supply | 1.08 V to 1.32 V, always on |
+| vdda | supply | the cells' supply, vdd in normal operation and V_RET in deep sleep |
+| vddp | supply out | the header's output, which feeds the periphery and the self-test block |
 
 The pin timing is written as minimums on a grid of four equal phases of 1.25 ns, so a 5 ns cycle (tCYC). A controller may stretch any phase, or run at a whole multiple of the grid, and every interval stays at or above its minimum. Every bench uses exactly the minimums below at every corner, counted from the start of an operation, which begins with pre_n low.
 
@@ -148,7 +159,7 @@ The tests of the project's own measurements run with:
 make test
 ```
 
-`make gds` draws the column into `build/gds/column.gds`, `make signoff` runs the whole sign-off of the macro, `make sim BENCH=qcrit CORNER=ff_hot` runs one bench at one corner, `make crossings` runs the block benches at the crossing corners of `doc/crossings.rst`, and `.ci/run` is what CI runs on a clean clone. `make netlists` builds the kit-cell netlists of the self-test and pin multiplexer that the decks hold, `make bist-sequence` and `make bist-reset` run the self-test's testbenches in Icarus, and `make bist-flow` runs it through Yosys and OpenROAD. `make cosim` runs the whole March C- of the self-test through d_cosim and Verilator on the transistor array at tt (about 45 minutes on one core, outside CI), and `make cosim-short` its first element. `make qcrit-nocap` runs the critical-charge bench on a copy of the cell without its cap_cmim, for the datasheet's comparison, and `python3 doc/plots/plots.py --run build/signoff/acacia_latch` draws the datasheet's plots from a sign-off run. `python3 -m acacia.layout_rules build/gds/column.gds column` prints the margins of two of the kit's rules on the drawn column (the substrate-tie distance LU.b and the space beside wide lines), which CI prints too. The kit's DRC deck, run by signoff, stays the gate for those rules.
+`make gds` draws the column into `build/gds/column.gds`, `make signoff` runs the whole sign-off of the macro, `make sim BENCH=qcrit CORNER=ff_hot` runs one bench at one corner, `make crossings` runs the block benches at the crossing corners of `doc/crossings.rst`, and `.ci/run` is what CI runs on a clean clone. `make netlists` builds the kit-cell netlists of the self-test and pin multiplexer that the decks hold, `make bist-sequence` and `make bist-reset` run the self-test's testbenches in Icarus, and `make bist-flow` runs it through Yosys and OpenROAD. `make cosim` runs the whole March C- of the self-test through d_cosim and Verilator on the transistor array at tt (about 45 minutes on one core, outside CI), and `make cosim-short` its first element. `make drv` and `make qcrit-vdda` run the two searches that choose V_RET (the data retention voltage over 30 seeds, and the critical charge against vdda) and record them in `doc/retention_drv.txt` and `doc/retention_qcrit.txt`, and `make bist-wake` runs the self-test's wake test in Icarus. `make qcrit-nocap` runs the critical-charge bench on a copy of the cell without its cap_cmim, for the datasheet's comparison, and `python3 doc/plots/plots.py --run build/signoff/acacia_latch` draws the datasheet's plots from a sign-off run. `python3 -m acacia.layout_rules build/gds/column.gds column` prints the margins of two of the kit's rules on the drawn column (the substrate-tie distance LU.b and the space beside wide lines), which CI prints too. The kit's DRC deck, run by signoff, stays the gate for those rules.
 
 ## 5. Tools
 
@@ -167,4 +178,4 @@ make test
 
 ## 6. Documents
 
-`doc/design_review.rst` holds the review findings and what covers each, `doc/failures.rst` the failures met in design with their causes and fixes, `doc/crossings.rst` the block benches at the crossing corners, and `doc/self_test.rst` the March C- self-test, its netlists in the decks and its flow, and `doc/models.rst` the access model and the separatrix predictor. `doc/datasheet.rst` is the macro's datasheet, with the results of one CI run and its plots in `doc/plots/`, made by `doc/plots/plots.py`. `doc/plots/column_layout.png` is a picture of the drawn column, made from the built GDS by `doc/plots/layout.py`. What is not built or not met yet is listed in `signoff/pending`, which CI prints.
+`doc/design_review.rst` holds the review findings and what covers each, `doc/failures.rst` the failures met in design with their causes and fixes, `doc/crossings.rst` the block benches at the crossing corners, and `doc/self_test.rst` the March C- self-test, its netlists in the decks and its flow, `doc/models.rst` the access model and the separatrix predictor, and `doc/retention.rst` the choice of V_RET and the retention checks. `doc/datasheet.rst` is the macro's datasheet, with the results of one CI run and its plots in `doc/plots/`, made by `doc/plots/plots.py`. `doc/plots/column_layout.png` is a picture of the drawn column and `doc/plots/column_layout_zoom.png` a closer view of a mirrored cell pair and of the sense amplifier's matched pairs, both made from the built GDS by `doc/plots/layout.py`. What is not built or not met yet is listed in `signoff/pending`, which CI prints.
