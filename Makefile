@@ -11,7 +11,7 @@ SLEEP_DECKS := benches/sleep_entry.sp benches/sleep_exit_zero.sp benches/sleep_e
 GENERATED   := spice/acacia_latch.spice benches/array.sp benches/standby.sp \
                benches/read_mismatch.sp cosim/cosim.sp cosim/cosim_short.sp $(SLEEP_DECKS)
 
-.PHONY: all gds test typical sim signoff crossings qcrit-nocap cosim cosim-short \
+.PHONY: all gds test typical sim signoff plot-sleep-exit crossings qcrit-nocap cosim cosim-short \
         generated-clean clean netlists bist-sequence bist-reset bist-wake bist-flow
 
 all: $(GENERATED) netlists
@@ -116,6 +116,11 @@ sim: all gds
 
 signoff: all gds
 	$(SIGNOFF) run $(CONFIG)
+
+# datasheet plot of the exit from deep sleep, e.g. make plot-sleep-exit CORNER=ss_cold
+plot-sleep-exit: all gds
+	$(SIGNOFF) sim $(CONFIG) sleep_exit_zero --corner $(CORNER) --out build/sim/exit-$(CORNER)
+	$(PYTHON) doc/plots/sleep_exit.py build/sim/exit-$(CORNER) --corner $(CORNER)
 
 # ============================================================================
 # Crossing corners, outside CI
