@@ -249,7 +249,12 @@ def array_deck():
     out.append("* The transient starts from the .ic state without an operating point,")
     out.append("* whose gmin stepping with 512 .ic nodes took a tenth of the run; the")
     out.append("* first read comes 80 ns later (doc/failures.rst, section 11).")
-    out += transient(len(ops), uic=True)
+    analysis = transient(len(ops), uic=True)
+    out += analysis[:-1]
+    out.append("* A 1 Tohm shunt on every node, 1 pA at 1 V, keeps the step control")
+    out.append("* from collapsing at tt (doc/failures.rst, section 27).")
+    out.append(".options rshunt=1e12")
+    out += analysis[-1:]
 
     out += title("Measures")
     out.append("* split of each pair as a node, because ngspice caps par() at 99 calls")

@@ -211,7 +211,10 @@ def entry_deck():
     out += cells_ic("{vdd}")
 
     out += title("Analysis")
-    out.append(".options reltol=1e-3")
+    out.append("* KLU crawled at ff_hot on the extracted columns (over 11 minutes before")
+    out.append("* the run was stopped), while the sparse solver ran the same deck in 38 s")
+    out.append("* and gave the same figures at tt.")
+    out.append(".options reltol=1e-3 sparse")
     out.append(f".tran 1n {ENTRY_STOP:g}n uic")
 
     out += title("Measures")

@@ -135,3 +135,79 @@ The lowest margin is the light-node P1 strike at ss_cold_bcs, 10.81 fC
 against 8 fC. The same site also sets the least margin at the slow and cold
 sign-off corners (``doc/failures.rst``, section 3). No case failed, so no row was added to the
 project's configuration and nothing went to ``signoff/pending``.
+
+3. Results on the extracted column
+==================================
+
+The same benches were run again once the column was drawn with its split
+supplies, with ``make crossings JOBS=2`` for the qcrit, access and
+read_mismatch benches at commit c7e5e2b and for the standby bench at commit
+cdc21e5, which adds the deep-sleep circuits to the macro. Every column
+figure now comes from the Magic extraction of ``build/gds/column.gds``, and
+the standby figure from the whole macro with the extracted columns. Every
+row that applies at these corners is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold_bcs
+     - sf_cold_bcs
+     - ff_hot_low_wcs
+     - fs_hot_low_wcs
+   * - qcrit_n1 (fC)
+     - at least 8
+     - 100 (no flip)
+     - 100 (no flip)
+     - 100 (no flip)
+     - 100 (no flip)
+   * - qcrit_p1 (fC)
+     - at least 8
+     - 13.03
+     - 15.33
+     - 69.06
+     - 62.68
+   * - qcrit_n2 (fC)
+     - at least 8
+     - 16.90
+     - 14.69
+     - 16.25
+     - 17.87
+   * - qcrit_p2 (fC)
+     - at least 8
+     - 18.25
+     - 18.09
+     - 18.74
+     - 18.57
+   * - access time (ns)
+     - at most 5
+     - 1.077
+     - 0.783
+     - 0.562
+     - 0.760
+   * - least abs(q - qb) in a read, no mismatch (mV)
+     - at least 200
+     - 938
+     - 928
+     - 891
+     - 901
+   * - read errors, no mismatch
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - standby current, worse state (nA)
+     - at most 2500 (fast, 70 C)
+     - 8.0
+     - 40.3
+     - 1865
+     - 400
+
+As before, the standby bench printed its typical row as missed at the two
+hot crossings, where that limit does not apply, and exited with 1 there for
+that row alone. The lowest margin is again the light-node P1 strike at
+ss_cold_bcs, 13.03 fC against 8 fC. The deep-sleep decks were not run at the
+crossings.
+

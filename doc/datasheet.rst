@@ -96,9 +96,22 @@ sense amplifiers off.
    * - pass, done
      - out
      - self-test result, valid while done is high
+   * - sleep
+     - in
+     - deep sleep: header off, wordlines clamped low, outputs isolated low
+   * - ready
+     - out
+     - high once vddp is up and the clamps have released, low in deep sleep
    * - vdd, vss
      - supply
-     - 1.08 V to 1.32 V
+     - 1.08 V to 1.32 V, always on
+   * - vdda
+     - supply
+     - the cells' sources and wells, vdd in normal operation and V_RET in
+       deep sleep
+   * - vddp
+     - supply out
+     - the header's output, which feeds the periphery and the self-test
 
 3. Timing
 =========
@@ -211,7 +224,7 @@ The crossings of the passives against the transistors are in section 10.
 ==========
 
 Every figure in this datasheet comes from one CI run, ``.ci/run`` on a
-clean clone of commit 1f06689, unless its section names another run. That
+clean clone of commit @COMMIT@, unless its section names another run. That
 run ran ``signoff run signoff/acacia_latch.toml`` at the five corners and
 ``signoff run signoff/column.toml``. The column in every transistor figure is
 its Magic extraction (capacitance only). The row decoder, the wordline and
@@ -271,27 +284,27 @@ where the figure comes from.
      - extracted column
    * - standby_typical
      - at most 200 nA at tt
-     - 56.3 nA
+     - 70.4 nA
      -
      - whole macro with the self-test logic, extracted columns
    * - standby_fast_hot
      - at most 2500 nA at ff_hot
      -
-     - 2072 nA (ff_hot)
+     - 2265 nA (ff_hot)
      - whole macro with the self-test logic, extracted columns
    * - access_time
      - at most 5 ns
      - 0.583 ns
-     - 1.075 ns (ss_cold)
+     - 1.077 ns (ss_cold)
      - extracted column
    * - access_column (column configuration)
      - at most 5 ns at tt, ss_cold, ff_hot
      - 0.583 ns
-     - 1.075 ns (ss_cold)
+     - 1.077 ns (ss_cold)
      - extracted column
    * - read_margin, 30 seeds at tt
      - at least 200 mV
-     - 987 mV (worst seed, 8)
+     - 989 mV (worst seed, 18)
      -
      - extracted column
    * - read_errors, 30 seeds at tt
@@ -301,8 +314,8 @@ where the figure comes from.
      - extracted column
    * - model_access
      - at most 15 %
-     - 9.07 %
-     - 13.29 % (ss_cold)
+     - 10.64 %
+     - 14.79 % (ss_cold)
      - model, terms from the extracted column
    * - predictor_heavy (stretch)
      - at most 20 %
@@ -326,17 +339,17 @@ where the figure comes from.
      - RTL
    * - bist_setup_slow
      - at least 0 ns
-     - 0.299 ns
+     - 0.566 ns
      -
      - routed logic
    * - bist_hold_slow
      - at least 0 ns
-     - 0.244 ns
+     - 0.241 ns
      -
      - routed logic
    * - bist_setup_fast
      - at least 0 ns
-     - 1.127 ns
+     - 1.251 ns
      -
      - routed logic
    * - bist_hold_fast
@@ -586,10 +599,11 @@ schematic column, so the extracted column is the stricter case.
 =============
 
 The block benches were also run once at four crossings of the passives
-against the transistors (``doc/crossings.rst``, ``make crossings`` on a clean
-clone of commit ff098a5, schematic column with estimated wire loads). Every
-row that applies there was met. The least margin was the light-node P1
-strike at ss with best-case passives, 10.81 fC against 8 fC.
+against the transistors (``doc/crossings.rst``), first on the schematic
+column and again with ``make crossings`` on the extracted column with split
+supplies. Every row that applies there was met. On the extracted column the
+least margin was the light-node P1 strike at ss with best-case passives,
+13.03 fC against 8 fC.
 
 11. Layout and area
 ===================
@@ -605,7 +619,9 @@ the CI run of section 5.
    * - Item
      - Drawn
    * - column
-     - 5.04 um x 118.59 um, 597.7 um2
+     - 5.04 um x 119.69 um, 603.2 um2
+   * - gap from the array's wells (vdda) to the precharge's well (vddp)
+     - 1.81 um, rule NW.b1 asks 1.8 um
    * - cell pitch
      - 5.04 um x 4.60 um, 23.2 um2
    * - cap_cmim
@@ -626,7 +642,17 @@ on two rows in a crossed common-centroid pattern with dummies at both ends,
 while its latch PMOS pair and its isolation pair are mirror-symmetric about
 the column's centre line.
 
+The cells are on vdda and the periphery on vddp, so their N-wells are on
+different nets and lie 1.81 um apart. sae reaches the latch through a
+Metal3 bar over the isolation gates and a Metal4 trunk on the centre line,
+and the bitlines end at the isolation devices, which leaves 0.133 fF from sae
+to each bitline in the extraction, against 3.14 fF before the redraw. The
+whole column and a closer view of a mirrored cell pair and of the sense
+amplifier's pairs are shown below.
+
 .. image:: plots/column_layout.png
+
+.. image:: plots/column_layout_zoom.png
 
 12. Rule margins
 ================
@@ -656,7 +682,7 @@ measured distance less the rule's value, so zero is exactly at the rule.
    * - Metal3 space beside a wide line
      - 0 um
    * - Metal4 space beside a wide line
-     - 1.56 um
+     - 0.43 um
    * - Metal5 space beside a wide line
      - 0 um
    * - TopMetal2 space beside a line wider than 5 um
@@ -691,15 +717,14 @@ figures are given below.
      - 0
    * - bist_flow, slow corner (1.08 V, 125 C)
      - setup and hold slack at 400 MHz, 5 % derate
-     - 0.299 ns and 0.244 ns
+     - 0.566 ns and 0.241 ns
    * - bist_flow, fast corner (1.32 V, -40 C)
      - setup and hold slack
-     - 1.127 ns and 0.073 ns
+     - 1.251 ns and 0.073 ns
    * - bist_flow, route
      - detailed-route DRC and antenna violations
      - 0
 
-The flow took 99 s wall and 118 s CPU in that run.
 
 The bist_bench runs the self-test in Verilator around the real-number model
 of the macro (``rtl/acacia_latch_model.sv``), whose access time, sense delay
@@ -759,7 +784,170 @@ The sense amplifier is a clocked latch that starts from its precharged state
 at every read, so there is no loop to compensate and no start-up state to
 check.
 
-16. Unmet figures
+16. Deep sleep
+==============
+
+In deep sleep the cells keep their data on vdda at the retention level
+V_RET, while a PMOS header (``spice/power_header.spice``, two minimum-length
+devices of 300 um in series) cuts vdd from the periphery's supply vddp. The
+decoder, the wordline and control drivers, the precharge, write drivers and
+sense amplifiers and the self-test block are on vddp. An NMOS clamp on every
+wordline, with its gate on vdd, turns on as soon as sleep rises, and the
+sleep control (``spice/sleep_control.spice``) releases it after an RC delay
+on vdd that outlasts vddp's ramp from 0 V at every corner. ready rises when
+the clamps release. Every output (dout0 to dout15, and the self-test's pass
+and done) passes an isolation gate on vdd that holds it low while ready is
+low, and the self-test is held in reset while ready is low. Normal operation
+is unchanged with vdda tied to vdd and sleep low.
+
+The sequence is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Order
+     - Limit
+   * - entry
+     - every pin at standby (pre_n, wl_en, we and sae low), sleep rises,
+       ready falls, vdda may fall to V_RET after tSLP
+     - tSLP of 20 ns in the benches
+   * - hold
+     - vdda at V_RET, vddp falling with its leakage over tens to hundreds of
+       microseconds, wordlines clamped, bitlines floating down
+     - no bit error for any hold time
+   * - exit
+     - vdda back at vdd, sleep falls, the header recharges vddp, the clamps
+       release, ready rises, the macro may be read
+     - tWAKE, sleep falling to ready rising, at most 50 ns
+
+16.1 Retention level
+--------------------
+
+V_RET is the lowest level whose value 5 % low (the regulator's tolerance)
+still lies 100 mV above the data retention voltage (DRV) and 20 mV above
+V_Q8, the lowest vdda at which every site keeps 8 fC at every corner. Both
+bounds are the worst of the five corners, taken by ``make drv`` and ``make
+qcrit-vdda`` on the schematic column on 2026-12-25 (``doc/retention.rst``,
+records in ``doc/retention_drv.txt`` and ``doc/retention_qcrit.txt``). The
+derivation is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - DRV, worst of 30 seeds and five corners
+     - 267.5 mV (fs_hot, seed 23)
+   * - V_Q8
+     - 0.980 V (P1 at ss_cold)
+   * - (DRV + 100 mV) / 0.95
+     - 0.387 V
+   * - (V_Q8 + 20 mV) / 0.95
+     - 1.053 V
+   * - V_RET, the higher bound rounded up to 10 mV
+     - 1.06 V
+   * - 0.95 V_RET, where CI checks the critical charge
+     - 1.007 V
+   * - 0.95 V_RET less 100 mV, where CI checks the hold
+     - 0.907 V
+
+The light node's P1 site sets the level, because its charge falls fastest
+with the supply. The plot below gives the least charge of each site over the
+five corners against vdda, with the periphery off and the bitlines at 0 V
+(schematic column).
+
+.. image:: plots/retention_qcrit.png
+
+16.2 Figures
+------------
+
+The figures below come from the CI run of section 5, on the extracted
+columns, with vdda at V_RET in the hold. The exit decks start from the end
+of a hold that no transient could reach (vddp, every periphery and logic
+node and both bitlines at 0 V in one deck and at 0.4 V in the other) and
+read one word after ready. The deep-sleep current is the sum of the vdd and
+vdda currents of the macro with the self-test gated, averaged over 80 ns of
+the hold from 0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 11 11 11 11 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - deep-sleep current (nA)
+     - 15 at tt, 500 at ff_hot
+     - 14.3
+     - 0.8
+     - 726.7 (missed)
+     - 5.4
+     - 168.6
+   * - tWAKE from 0 V / 0.4 V (ns)
+     - 50 at ss_cold
+     - 14.7 / 14.7
+     - 23.5 / 23.4
+     - 8.8 / 8.8
+     - 17.9 / 18.0
+     - 12.9 / 12.9
+   * - vddp ramp from 0 V to 0.95 vdd (ns)
+     -
+     - 1.25
+     - 1.92
+     - 0.89
+     - 1.62
+     - 1.54
+   * - largest wordline excursion, entry / exit from 0 V / from 0.4 V (mV)
+     - 100
+     - 3.8 / 6.5 / 3.8
+     - 2.8 / 4.6 / 2.9
+     - 5.2 / 8.6 / 5.4
+     - 3.7 / 5.5 / 3.3
+     - 3.1 / 4.8 / 3.6
+   * - highest isolated output, exit from 0 V (mV)
+     - 50
+     - 0.10
+     - 0.06
+     - 0.16
+     - 0.13
+     - 0.18
+   * - peak header current at exit from 0 V (mA)
+     -
+     - 4.07
+     - 2.13
+     - 6.82
+     - 2.83
+     - 2.84
+   * - bit errors at entry, and at exit from 0 V and 0.4 V
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - critical charge at 0.95 V_RET, bitlines at 0 V, least site (fC)
+     - 8
+     - 13.41 (P1)
+     - 10.64 (P1)
+     - 13.29 (N2)
+     - 11.27 (P1)
+     - 15.91 (N2)
+
+Every cell of two sleeping columns kept both states at 0.907 V in all 30
+seeds at tt (retention_hold), and the header drop in the array deck's reads
+was 23.5 mV at ss_cold against 30 mV. The cells on vdda draw about 490 nA of
+the deep-sleep current at ff_hot with the bitlines at 0 V, so that row is
+missed and listed in ``signoff/pending``. The exit from 0 V at tt is shown
+below, from ``make plot-sleep-exit`` on the extracted column.
+
+.. image:: plots/sleep_exit_tt.png
+
+17. Unmet figures
 =================
 
 Every row of the specification is met in the CI run of section 5 except the

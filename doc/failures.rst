@@ -393,3 +393,70 @@ inner node, after 413 s of CPU time, so it was not taken. The sparse solver
 halved the transient's Newton iterations (1345 against 2560) and gave the
 same figures, but its operating point took 65 s against 28 s, so it was not
 taken either.
+
+24. Entry deck stalled with KLU on the extracted columns
+=======================================================
+
+In the first CI run with the deep-sleep decks (commit cdc21e5), the entry
+deck at ff_hot had run for over 11 minutes of CPU time without finishing,
+and at ss_cold it stopped at 1.7 ns with ``timestep too small``. Both had
+passed on the schematic column. The same decks, copied from that run and
+given ``.options sparse``, ran in 38 s at ff_hot and 47 s at ss_cold, and
+gave the same figures as KLU to the printed digits at tt, sf_cold and fs_hot.
+The entry deck now selects the sparse solver. It starts with ``uic``, so it
+has no operating point, where the sparse solver was the slower one on the
+exit decks (section 23).
+
+25. Clamps released with sleep are not caught on the extracted columns
+======================================================================
+
+The planted fault ``clamp_early`` releases the wordline clamps as sleep
+falls, while vddp ramps from 0 V and the wordline drivers start with their
+inner nodes low. On the schematic column it lifted a wordline by 184 mV at
+tt. On the extracted columns of the same CI run it lifted them by 48.9 mV
+(tt), 53.9 mV (ss_cold), 50.1 mV (ff_hot), 55.8 mV (sf_cold) and 43.0 mV
+(fs_hot), under the row's 100 mV, and no cell lost its state. The extracted
+wordline carries more capacitance than the schematic's estimate, so the
+drivers' pull-up during the ramp moves it less. The release delay is
+therefore not needed to hold the excursion under 100 mV from these two
+starting states, and it is kept as margin. The fault stays in the
+configuration as a listed miss.
+
+A second slip of the mode was tried: the header gate's last stage driven
+one inverter short, so the header is on in deep sleep and off while awake.
+Aimed at the deep-sleep current at tt, the exit deck's operating point
+forced 28 mA through the header into the 0 V initial condition of vddp,
+and the transient then ran for over 10 minutes of CPU time without an end.
+Aimed at the entry deck, every read before sleep failed, so the measure of
+dout falling at entry found nothing and signoff voided the run, which is an
+error and not a caught fault. Neither was kept, and the mode's second fault
+stands in ``signoff/pending``.
+
+26. Sense-amplifier wiring fault broken by the redraw
+=====================================================
+
+After the sense amplifier was redrawn, the planted wiring slip still
+applied, with fuzz, but its second Metal3 wire lay on the new sae bar, so the
+patched copy's extraction lost the cell nets and the access bench stopped
+with ``column holds no bitcell instance and no net xc0_q, xc0_qb``, an error
+rather than a caught fault. Both crossings now lie in the Metal3 gap between
+the sae bar and the vdd strap. The patch applies with no fuzz, the patched
+column passes DRC and LVS, and the access bench gives 6 ns at tt with every
+read wrong.
+
+27. Array deck stopped at tt with the sleep circuits in place
+=============================================================
+
+In the CI run of commit cdc21e5 the array deck at tt stopped at 289.2 ns
+with ``timestep too small``, naming the inner node of the pre_n pin buffer,
+while the other four corners ran through. That node is quiet at that time
+and is the first node of the deck, so the name says little. The same deck
+stopped at the same time with gmin at 1e-11, and the sparse solver stopped
+it at ss_cold at 254.5 ns instead. With ``.options rshunt=1e12`` (1 pA at
+1 V on every node) the deck ran through at every corner. At ss_cold, ff_hot,
+sf_cold and fs_hot the shunted deck gave the same bit errors and least
+bitline split as the CI run to the printed digit, sae to dout within 10 fs
+and the header drop within 0.01 mV, in 567 s to 631 s of CPU time a corner.
+The array deck now carries that shunt. The entry deck, which stopped at
+ss_cold with the same node named, was mended by the sparse solver instead
+(section 24).
