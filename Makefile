@@ -11,7 +11,7 @@ SLEEP_DECKS := benches/sleep_entry.sp benches/sleep_exit_zero.sp benches/sleep_e
 GENERATED   := spice/acacia_latch.spice benches/array.sp benches/standby.sp \
                benches/read_mismatch.sp cosim/cosim.sp cosim/cosim_short.sp $(SLEEP_DECKS)
 
-.PHONY: all gds test typical sim signoff plot-sleep-exit crossings qcrit-nocap cosim cosim-short \
+.PHONY: all gds test typical sim signoff plot-sleep-exit plot-sense-split crossings qcrit-nocap cosim cosim-short \
         generated-clean clean netlists bist-sequence bist-reset bist-wake bist-flow
 
 all: $(GENERATED) netlists
@@ -121,6 +121,12 @@ signoff: all gds
 plot-sleep-exit: all gds
 	$(SIGNOFF) sim $(CONFIG) sleep_exit_zero --corner $(CORNER) --out build/sim/exit-$(CORNER)
 	$(PYTHON) doc/plots/sleep_exit.py build/sim/exit-$(CORNER) --corner $(CORNER)
+
+# datasheet curve of sae to dout against the bitline split, on the access
+# bench's slowest read at ss_cold
+plot-sense-split: all gds
+	$(SIGNOFF) sim $(CONFIG) access --corner ss_cold --out build/sim/access-ss_cold
+	$(PYTHON) doc/plots/sense_split.py build/sim/access-ss_cold --corner ss_cold
 
 # ============================================================================
 # Crossing corners, outside CI
