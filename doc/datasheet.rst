@@ -224,7 +224,7 @@ The crossings of the passives against the transistors are in section 10.
 ==========
 
 Every figure in this datasheet comes from one CI run, ``.ci/run`` on a
-clean clone of commit @COMMIT@, unless its section names another run. That
+clean clone of commit 4e5c594, unless its section names another run. That
 run ran ``signoff run signoff/acacia_latch.toml`` at the five corners and
 ``signoff run signoff/column.toml``. The column in every transistor figure is
 its Magic extraction (capacitance only). The row decoder, the wordline and
@@ -374,20 +374,20 @@ slowest sae pin to dout of a read that changes the output lies below the
      - Least bitline split at sae (mV)
      - Slowest sae to dout (ns)
    * - tt
-     - 573
-     - 0.770
+     - 623
+     - 0.819
    * - ss_cold
-     - 203
-     - 1.442
+     - 278
+     - 1.469
    * - ff_hot
-     - 768
-     - 0.480
+     - 820
+     - 0.522
    * - sf_cold
-     - 375
-     - 1.009
+     - 413
+     - 1.062
    * - fs_hot
-     - 400
-     - 1.089
+     - 445
+     - 1.095
 
 6. Critical charge
 ==================
@@ -484,6 +484,8 @@ The standby current is the supply current of the whole macro with every input
 low and the self-test's clock stopped, including the synthesised self-test
 and pin multiplexer in kit cells. The standby bench holds two macros, every
 cell at q = 0 in one and q = 1 in the other, and the row takes the larger.
+vdda is tied to vdd through its own source and sleep is held low, and the
+row takes the sum of the vdd and vdda currents.
 
 The figures below come from the CI run of section 5. The specification states
 the typical limit at tt and the worst at ff_hot, so the bench runs at those
@@ -498,12 +500,12 @@ two corners.
      - Every cell q = 1
    * - tt
      - 200 nA
-     - 48.3 nA
-     - 56.3 nA
+     - 62.5 nA
+     - 70.4 nA
    * - ff_hot
      - 2500 nA
-     - 1881 nA
-     - 2072 nA
+     - 2074 nA
+     - 2265 nA
 
 The self-test and pin multiplexer add about 29 nA at tt and 842 nA at ff_hot
 to the macro alone (27.3 nA and 1230 nA in the CI run of commit 031a587). The
@@ -546,44 +548,55 @@ bitline is still falling when sae fires and the latch nodes lag behind it
      - t_sense (ns)
    * - tt
      - 0.583
-     - 0.530
-     - 9.07
-     - 35.0
+     - 0.521
+     - 10.64
+     - 31.5
      - 53.8
-     - 0.465
+     - 0.463
    * - ss_cold
-     - 1.075
-     - 0.932
-     - 13.29
-     - 35.1
+     - 1.077
+     - 0.918
+     - 14.79
+     - 31.6
      - 29.2
-     - 0.812
+     - 0.810
    * - ff_hot
-     - 0.373
-     - 0.352
-     - 5.67
-     - 34.9
-     - 79.6
-     - 0.308
+     - 0.371
+     - 0.346
+     - 6.81
+     - 31.4
+     - 79.5
+     - 0.306
    * - sf_cold
-     - 0.788
-     - 0.720
-     - 8.66
-     - 35.1
+     - 0.783
+     - 0.707
+     - 9.73
+     - 31.6
      - 33.5
-     - 0.615
+     - 0.612
    * - fs_hot
-     - 0.759
-     - 0.678
-     - 10.68
-     - 35.1
+     - 0.760
+     - 0.667
+     - 12.24
+     - 31.6
      - 42.0
-     - 0.595
+     - 0.592
 
 The read below is the slowest read of the access bench at ss_cold, the
 slowest corner (row 0, q = 0), from the CI run of section 5.
 
 .. image:: plots/read_ss_cold.png
+
+The access bench fires sae when its first run of the same read shows the
+bitlines split by 100 mV. The curve below reruns that read at ss_cold with
+sae fired at 17 times around the bench's own (``make plot-sense-split``,
+extracted column, a run outside CI on 2026-12-26). sae's own edge lifts the
+bitlines by about 20 mV, so the bench's sae meets a split of 114 mV at its
+50 % point. Every read gave the right data for splits from 35 mV to 320 mV.
+The time from sae to dout falls from 1.28 ns at 35 mV to 0.95 ns at the
+bench's firing point and 0.75 ns at 320 mV, with little gain past 250 mV.
+
+.. image:: plots/sense_split_ss_cold.png
 
 9. Read margin under mismatch
 =============================
@@ -955,5 +968,15 @@ stretch row predictor_light, which gates nothing. At sf_cold the predictor
 calls a flip at the light-node P1 site, where the clamp of 2.144 V puts the
 dividing line at 1.127 V, above the stored qb of 1.08 V, while the released
 cell holds. The straight dividing line no longer follows the true boundary
-that far (1.66 V) from the metastable point. The row is listed in
-``signoff/pending`` with its figure.
+that far (1.66 V) from the metastable point.
+
+Of the deep-sleep mode's own rows, the deep-sleep current at ff_hot is
+missed, 726.7 nA against 500 nA, because the cells on vdda at V_RET with the
+bitlines at 0 V draw about 490 nA. Meeting it needs less leakage in the
+bitcell's minimum-length devices or bitlines held up during the hold, and
+the bitcell is shared by every other row, so it was not changed. The planted
+fault that releases the clamps with sleep is not caught on the extracted
+columns (``doc/failures.rst``, section 25), the deep-sleep decks hold the pin
+multiplexer but not the synthesised self-test, whose run on a ramping vddp
+stalled ngspice, and CI's CPU time grew by more than the 10 % allowed. Each
+is listed in ``signoff/pending`` with its figure.
