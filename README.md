@@ -162,11 +162,13 @@ The whole of `.ci/run` took 1922 s wall and 8622 s user plus 67 s system time (1
 
 ## 4. Use
 
-The main job simulates the whole array at the typical corner and prints its bit errors and least bitline split:
+The main job builds the netlists and the column's GDS, simulates the whole array at the typical corner and prints its bit errors, least bitline split and header drop:
 
 ```
 make typical
 ```
+
+On a fresh clone of commit 4e5c594 with an empty HOME it took 628 s and read every bit right (0 bit errors, least split 623 mV), but it exits with an error: `signoff sim` judges every row of the array bench at the corner that it runs, and the header drop, a row that the sign-off holds at ss_cold alone (23.5 mV there against 30 mV), is 30.24 mV at tt. This is listed in `signoff/pending`.
 
 The tests of the project's own measurements run with:
 
