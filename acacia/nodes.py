@@ -92,3 +92,12 @@ def is_flat(text, parent=COLUMN, child=BITCELL):
         raise SimulationError(f"{parent} holds no {child} instance and no net "
                               + ", ".join(missing))
     return True
+
+
+def column_source(cells_text):
+    """'extracted' when the run's column is Magic's extraction, else
+    'schematic'."""
+    if not re.search(r"^\.subckt\s+column\b", cells_text, re.M | re.I):
+        raise SimulationError("cells.spice holds no column subcircuit")
+    return "extracted" if re.search(r"^\*\s*column, extracted by Magic", cells_text,
+                                    re.M) else "schematic"

@@ -54,15 +54,6 @@ def preamble_of(deck_text):
     return "\n".join(lines[1:lines.index(MARKER)])
 
 
-def column_source(cells_text):
-    """'extracted' when the run's column is Magic's extraction, else
-    'schematic'."""
-    if not re.search(r"^\.subckt\s+column\b", cells_text, re.M | re.I):
-        raise SimulationError("cells.spice holds no column subcircuit")
-    return "extracted" if re.search(r"^\*\s*column, extracted by Magic", cells_text,
-                                    re.M) else "schematic"
-
-
 class Case:
     """One read of the bench's run folder, its deck rebuilt through
     acacia.access so that only sae moves in the reruns."""
@@ -83,7 +74,7 @@ class Case:
         self.sense_at = sense_source(text)
         self.preamble = preamble_of(text)
         self.flat = nodes.is_flat(cells)
-        self.source = column_source(cells)
+        self.source = nodes.column_source(cells)
 
         # the rebuilt deck must be the bench's, byte for byte
         if self.deck(self.sense_at, f"read_{self.name}") != text:

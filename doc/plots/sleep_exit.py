@@ -18,6 +18,7 @@ HERE = pathlib.Path(__file__).parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 from acacia import ngspice, waveform  # noqa: E402
+from acacia.nodes import column_source  # noqa: E402
 from acacia.ngspice import SimulationError  # noqa: E402
 
 BENCH = "sleep_exit_zero"
@@ -49,15 +50,6 @@ def supply_of(deck_text):
     if not match:
         raise SimulationError("the deck sets no .param vdd")
     return float(match.group(1))
-
-
-def column_source(cells_text):
-    """'extracted' when the run's column is Magic's extraction, else
-    'schematic'."""
-    if not re.search(r"^\.subckt\s+column\b", cells_text, re.M | re.I):
-        raise SimulationError("cells.spice holds no column subcircuit")
-    return "extracted" if re.search(r"^\*\s*column, extracted by Magic", cells_text,
-                                    re.M) else "schematic"
 
 
 def with_control(deck_text):
