@@ -224,7 +224,7 @@ NOTHING        :=
 COMMA          := ,
 CORNER_LIST    := $(subst $(NOTHING) $(NOTHING),$(COMMA),$(CORNERS))
 
-.PHONY: drv qcrit-vdda
+.PHONY: drv qcrit-vdda cell-leakage
 
 all: benches/hold.sp benches/drv.sp
 
@@ -276,3 +276,24 @@ qcrit-vdda: all
 	    > doc/retention_qcrit.txt; \
 	cat doc/retention_qcrit.txt; exit $$status
 	$(PYTHON) doc/plots/retention.py --run $(RETENTION_OUT)
+
+# One cell in each state at V_RET with the wordline low, the bitlines at
+# 0 V and held at vdda, at tt and ff_hot: the floor of the deep-sleep
+# current. The record keeps each run's command, exit code and figures.
+LEAKAGE_CORNERS := tt ff_hot
+
+cell-leakage: all
+	mkdir -p $(RETENTION_OUT)
+	{ echo "command: make cell-leakage"; echo "started: $$(date -u)"; } > $(RETENTION_OUT)/leakage.log
+	status=0; for corner in $(LEAKAGE_CORNERS); do \
+	    echo "run: $(SIGNOFF) sim $(RETENTION) cell_leakage --corner $$corner --schematic" \
+	        >> $(RETENTION_OUT)/leakage.log; \
+	    code=0; $(SIGNOFF) sim $(RETENTION) cell_leakage --corner $$corner --schematic \
+	        --out $(RETENTION_OUT)/leakage-$$corner > $(RETENTION_OUT)/leakage-$$corner.log 2>&1 \
+	        || code=$$?; \
+	    echo "exit: $$code at $$corner" >> $(RETENTION_OUT)/leakage.log; \
+	    [ $$code = 0 ] || status=1; \
+	    grep '^cell_leakage' $(RETENTION_OUT)/leakage-$$corner.log | sed 's/^[^:]*: //' | \
+	        tr ',' '\n' | sed 's/^ //' >> $(RETENTION_OUT)/leakage.log || status=1; done; \
+	echo "finished: $$(date -u)" >> $(RETENTION_OUT)/leakage.log; \
+	cp $(RETENTION_OUT)/leakage.log doc/retention_leakage.txt; cat doc/retention_leakage.txt; exit $$status
