@@ -2,6 +2,7 @@
 # access_model.py    access time from bitline, cell and sense terms
 # ----------------------------------------------------------------------------
 
+import math
 import pathlib
 
 from acacia import access, ngspice, nodes, qcrit, waveform
@@ -15,19 +16,24 @@ SENSE_AT        = 0.3e-9         # s, centre of the sae source edge
 SENSE_SPAN      = 3e-9           # s, sae edge to end of the sense run
 STEP            = 5e-12          # s, largest step of the sense run
 READ_SETTLE     = 1e-9           # s, .ic release to the read-current measure
+TRACK_SPAN      = 1e-9           # s, release to the end of the tracking run
 
 
 # ============================================================================
 # Model
 # ============================================================================
 
-def access_time(C_bl, dV_sense, I_read, t_sense):
-    """Bitline split at the cell's read current, then the sense amplifier."""
+def access_time(C_bl, dV_sense, I_read, t_sense, t_track):
+    """Bitline split at the cell's read current, then the sense amplifier
+    from a held split, then its extra delay from the smaller split that the
+    latch has tracked through the isolation devices."""
     for name, value in (("C_bl", C_bl), ("dV_sense", dV_sense), ("I_read", I_read),
                         ("t_sense", t_sense)):
         if not value > 0:
             raise SimulationError(f"{name} of {value} is not positive")
-    t_access = C_bl * dV_sense / I_read + t_sense
+    if not math.isfinite(t_track) or not t_sense + t_track > 0:
+        raise SimulationError(f"t_track of {t_track} leaves no sense delay")
+    t_access = C_bl * dV_sense / I_read + t_sense + t_track
     return t_access
 
 
@@ -151,12 +157,14 @@ def read_current_deck(preamble, vdd, row, data, flat, title):
     return "\n".join(out) + "\n"
 
 
-def sense_deck(preamble, vdd, row, data, flat, title):
+def sense_deck(preamble, vdd, row, data, flat, title, split=DV_SENSE):
     """Sense amplifier on the column with every wordline low and the split
-    already on the bitlines. The discharged bitline and the latch node
-    behind its isolation device start dV_sense below vdd by .ic, the other
-    pair at vdd, and dout is preset to the opposite value. sae then rises
-    through its pin buffer."""
+    held on the bitlines. The discharged bitline and the latch node behind
+    its isolation device start split below vdd by .ic, the other pair at
+    vdd, and dout is preset to the opposite value. sae then rises through
+    its pin buffer."""
+    if not 0 < split <= vdd:
+        raise ValueError(f"no sense run from a split of {split} V")
     line, other = discharged_bitline(data)
     column = nodes.Column("xcol", flat)
     sense = access.step_source("Vsae", "sae_s", SENSE_AT, vdd)
@@ -164,7 +172,7 @@ def sense_deck(preamble, vdd, row, data, flat, title):
     out = [f"acacia_latch model: {title}", preamble.rstrip("\n"), ""]
     out += column_lines(vdd, row, data, flat, sense, False, ".ic")
 
-    low = vdd - DV_SENSE
+    low = vdd - split
     latch = latch_nodes(flat)
     lat = vdd if not data else 0
     out += ["* bitline split and dout preset",
@@ -188,6 +196,36 @@ def sense_deck(preamble, vdd, row, data, flat, title):
     return "\n".join(out) + "\n"
 
 
+def tracking_deck(preamble, vdd, row, data, flat, title):
+    """The read cell pulling its bitline through the open wordline, from
+    both bitlines and latch nodes at vdd by .ic, with sae held low so that
+    the latch nodes follow the bitlines through the isolation devices."""
+    column = nodes.Column("xcol", flat)
+    latch = latch_nodes(flat)
+    out = [f"acacia_latch model: {title}", preamble.rstrip("\n"), ""]
+    out += column_lines(vdd, row, data, flat, "Vsae sae_s 0 0", True, ".ic")
+
+    lat = vdd if not data else 0
+    out += ["* precharged bitlines and dout preset",
+            f".ic v(bl)={vdd:g} v({latch['bl']})={vdd:g}",
+            f".ic v(blb)={vdd:g} v({latch['blb']})={vdd:g}",
+            f".ic v({column.sense('lat')})={lat:g} v({column.sense('lat_n')})={vdd - lat:g}",
+            ""]
+
+    vectors = " ".join(tracking_columns(flat))
+    out += ["* analysis",
+            f".save {vectors}",
+            f".tran {STEP:.0e} {TRACK_SPAN:.4e} 0 {STEP:.0e}",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "run",
+            f"wrdata {title}.txt {vectors}",
+            ".endc",
+            ".end"]
+    return "\n".join(out) + "\n"
+
+
 def latch_nodes(flat):
     """Latch node behind the isolation device of each bitline."""
     column = nodes.Column("xcol", flat)
@@ -197,6 +235,11 @@ def latch_nodes(flat):
 def sense_columns(flat):
     latch = latch_nodes(flat)
     return ["v(sae)", "v(dout)", "v(bl)", "v(blb)", f"v({latch['bl']})", f"v({latch['blb']})"]
+
+
+def tracking_columns(flat):
+    latch = latch_nodes(flat)
+    return ["v(bl)", "v(blb)", f"v({latch['bl']})", f"v({latch['blb']})"]
 
 
 # ============================================================================
@@ -234,9 +277,9 @@ def read_current(values, data, vdd):
     return current
 
 
-def preset_split(table, data, flat):
+def preset_split(table, data, flat, target=DV_SENSE):
     """Split of the bitlines and of the latch nodes as sae starts to rise,
-    counted positive toward the data. Each must be dV_sense within
+    counted positive toward the data. Each must be the preset split within
     SPLIT_TOLERANCE, which shows that every .ic reached its net."""
     line, other = discharged_bitline(data)
     latch = latch_nodes(flat)
@@ -247,11 +290,32 @@ def preset_split(table, data, flat):
                               ("latch", (f"v({latch[line]})", f"v({latch[other]})"))):
         split = (waveform.value_at(time, table[high], moment)
                  - waveform.value_at(time, table[low], moment))
-        if abs(split - DV_SENSE) > SPLIT_TOLERANCE:
+        if abs(split - target) > SPLIT_TOLERANCE:
             raise SimulationError(f"the {name} split is {split * 1e3:.1f} mV as sae rises, "
-                                  f"not {DV_SENSE * 1e3:g} mV")
+                                  f"not {target * 1e3:g} mV")
         found[name] = split
     return found
+
+
+def tracked_split(table, data, flat):
+    """Split of the latch nodes, counted toward the data, at the moment
+    the bitline split first reaches dV_sense in the tracking run. The latch
+    lags the falling bitline, so anything outside (0, dV_sense] within
+    SPLIT_TOLERANCE means a wrong net or a wrong data."""
+    line, other = discharged_bitline(data)
+    latch = latch_nodes(flat)
+    time = table["time"]
+    bitline = table[f"v({other})"] - table[f"v({line})"]
+    moment = waveform.first_crossing(time, bitline, DV_SENSE, "rise")
+    if moment is None:
+        raise SimulationError(f"the bitline split never reaches {DV_SENSE * 1e3:g} mV "
+                              "in the tracking run")
+    split = (waveform.value_at(time, table[f"v({latch[other]})"], moment)
+             - waveform.value_at(time, table[f"v({latch[line]})"], moment))
+    if not 0 < split <= DV_SENSE + SPLIT_TOLERANCE:
+        raise SimulationError(f"the latch split is {split * 1e3:.1f} mV as the bitline "
+                              f"split reaches {DV_SENSE * 1e3:g} mV")
+    return split
 
 
 def sense_delay(table, data, vdd):
@@ -268,3 +332,28 @@ def sense_delay(table, data, vdd):
         raise SimulationError(f"the sense amplifier does not read {data} from a "
                               f"{DV_SENSE * 1e3:g} mV split")
     return moment - start
+
+
+def transistor_intervals(split_table, read_table, row, data, vdd):
+    """The split interval (wordline at 50 % to the 100 mV split) of the
+    access bench's split run, which fires sae late so that its edge leaves
+    the split alone, and the sense interval (sae at 50 % to dout at 50 %)
+    of its timed read. These are the intervals of the model's split and
+    sense terms."""
+    wordline = access.wordline_time(split_table, row, vdd)
+    split = access.split_time(split_table, row, vdd)
+    if split is None:
+        raise SimulationError("the read never splits the bitlines by "
+                              f"{DV_SENSE * 1e3:g} mV")
+    if not wordline < split:
+        raise SimulationError("the split comes before the wordline")
+
+    start = access.wordline_time(read_table, row, vdd)
+    result = access.access_time(read_table, row, data, vdd)
+    if result >= access.WINDOW:
+        raise SimulationError(f"the read of {data} gives no valid dout")
+    sense = access.sense_time(read_table, vdd)
+    dout = start + result
+    if not start < sense < dout:
+        raise SimulationError("the wordline, sae and dout are out of order")
+    return split - wordline, dout - sense

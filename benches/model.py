@@ -31,14 +31,35 @@ def cell_term(bench, preamble, row, data, flat):
     return access_model.read_current(values, data, bench.vdd)
 
 
-def sense_term(bench, preamble, row, data, flat):
-    title = "model_sense"
-    ngspice.run(access_model.sense_deck(preamble, bench.vdd, row, data, flat, title),
-                bench.folder, title)
+def held_sense(bench, preamble, row, data, flat, title, split):
+    text = access_model.sense_deck(preamble, bench.vdd, row, data, flat, title, split)
+    ngspice.run(text, bench.folder, title)
     table = waveform.read_table(bench.folder / f"{title}.txt",
                                 access_model.sense_columns(flat))
-    access_model.preset_split(table, data, flat)
+    access_model.preset_split(table, data, flat, split)
     return access_model.sense_delay(table, data, bench.vdd)
+
+
+def sense_term(bench, preamble, row, data, flat):
+    return held_sense(bench, preamble, row, data, flat, "model_sense",
+                      access_model.DV_SENSE)
+
+
+def tracking_term(bench, preamble, row, data, flat):
+    title = "model_tracking"
+    ngspice.run(access_model.tracking_deck(preamble, bench.vdd, row, data, flat, title),
+                bench.folder, title)
+    table = waveform.read_table(bench.folder / f"{title}.txt",
+                                access_model.tracking_columns(flat))
+    return access_model.tracked_split(table, data, flat)
+
+
+def transistor_terms(bench, row, data):
+    name = access.case_name(row, data)
+    split, read = (waveform.read_table(bench.folder / f"{kind}_{name}.txt",
+                                       access.columns(row))
+                   for kind in ("split", "read"))
+    return access_model.transistor_intervals(split, read, row, data, bench.vdd)
 
 
 def main():
@@ -58,26 +79,39 @@ def main():
         row, data, t_transistor = access_model.worst_case(results)
         log(f"worst case {access.case_name(row, data)}, {t_transistor * 1e9:.4f} ns")
 
-        # model terms of that case
+        split_transistor, sense_transistor = transistor_terms(bench, row, data)
+
+        # model terms of that case, then the sense run from the tracked split
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
             terms = [pool.submit(term, bench, preamble, row, data, flat)
-                     for term in (bitline_term, cell_term, sense_term)]
-            c_bl, i_read, t_sense = (future.result() for future in terms)
-        t_model = access_model.access_time(c_bl, access_model.DV_SENSE, i_read, t_sense)
+                     for term in (bitline_term, cell_term, sense_term, tracking_term)]
+            c_bl, i_read, t_sense, latch_split = (future.result() for future in terms)
+        t_tracked = held_sense(bench, preamble, row, data, flat, "model_sense_tracked",
+                               latch_split)
+        t_track = t_tracked - t_sense
+        t_model = access_model.access_time(c_bl, access_model.DV_SENSE, i_read, t_sense,
+                                           t_track)
         error = access_model.error_pct(t_model, t_transistor)
     except ngspice.SimulationError as failure:
         log(f"model failed: {failure}")
         return 1
 
+    split_model = c_bl * access_model.DV_SENSE / i_read
     log(f"C_bl {c_bl * 1e15:.2f} fF, I_read {i_read * 1e6:.2f} uA, "
-        f"split {c_bl * access_model.DV_SENSE / i_read * 1e12:.1f} ps, "
-        f"t_sense {t_sense * 1e12:.1f} ps")
+        f"split {split_model * 1e12:.1f} ps, t_sense {t_sense * 1e12:.1f} ps, "
+        f"latch split {latch_split * 1e3:.1f} mV, t_track {t_track * 1e12:.1f} ps")
     print(f"access_error_pct = {error:.3f}")
     print(f"c_bl_ff = {c_bl * 1e15:.3f}")
     print(f"i_read_ua = {i_read * 1e6:.3f}")
     print(f"t_sense_ns = {t_sense * 1e9:.4f}")
+    print(f"latch_split_mv = {latch_split * 1e3:.2f}")
+    print(f"t_track_ns = {t_track * 1e9:.4f}")
     print(f"t_model_ns = {t_model * 1e9:.4f}")
     print(f"t_transistor_ns = {t_transistor * 1e9:.4f}")
+    print(f"split_model_ps = {split_model * 1e12:.1f}")
+    print(f"split_transistor_ps = {split_transistor * 1e12:.1f}")
+    print(f"sense_model_ps = {(t_sense + t_track) * 1e12:.1f}")
+    print(f"sense_transistor_ps = {sense_transistor * 1e12:.1f}")
     return 0
 
 

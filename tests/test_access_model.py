@@ -25,19 +25,32 @@ VDD = 1.2
 
 def test_access_time_known_answer():
     # 30 fF split by 100 mV at 30 uA takes 100 ps, then 0.5 ns of sensing
-    assert access_model.access_time(30e-15, 0.1, 30e-6, 0.5e-9) == pytest.approx(0.6e-9,
-                                                                                 rel=1e-12)
-    assert access_model.access_time(60e-15, 0.1, 30e-6, 0.5e-9) == pytest.approx(0.7e-9,
-                                                                                 rel=1e-12)
-    assert access_model.access_time(30e-15, 0.1, 60e-6, 0.5e-9) == pytest.approx(0.55e-9,
-                                                                                 rel=1e-12)
+    # and 0.1 ns more from the tracked split
+    assert access_model.access_time(30e-15, 0.1, 30e-6, 0.5e-9, 0.1e-9) == \
+        pytest.approx(0.7e-9, rel=1e-12)
+    assert access_model.access_time(60e-15, 0.1, 30e-6, 0.5e-9, 0.1e-9) == \
+        pytest.approx(0.8e-9, rel=1e-12)
+    assert access_model.access_time(30e-15, 0.1, 60e-6, 0.5e-9, 0.1e-9) == \
+        pytest.approx(0.65e-9, rel=1e-12)
+    assert access_model.access_time(30e-15, 0.1, 30e-6, 0.5e-9, 0.2e-9) == \
+        pytest.approx(0.8e-9, rel=1e-12)
+    assert access_model.access_time(30e-15, 0.1, 30e-6, 0.5e-9, -0.1e-9) == \
+        pytest.approx(0.5e-9, rel=1e-12)
 
 
-@pytest.mark.parametrize("terms", [(0.0, 0.1, 30e-6, 0.5e-9), (30e-15, 0.1, -30e-6, 0.5e-9),
-                                   (30e-15, 0.1, 30e-6, 0.0), (30e-15, 0.0, 30e-6, 0.5e-9)])
+@pytest.mark.parametrize("terms", [(0.0, 0.1, 30e-6, 0.5e-9, 0.0),
+                                   (30e-15, 0.1, -30e-6, 0.5e-9, 0.0),
+                                   (30e-15, 0.1, 30e-6, 0.0, 0.1e-9),
+                                   (30e-15, 0.0, 30e-6, 0.5e-9, 0.0)])
 def test_access_time_refuses_a_term_that_is_not_positive(terms):
     with pytest.raises(SimulationError):
         access_model.access_time(*terms)
+
+
+@pytest.mark.parametrize("track", [-0.5e-9, -0.6e-9, float("nan"), float("inf")])
+def test_access_time_refuses_a_track_term_that_leaves_no_sense_delay(track):
+    with pytest.raises(SimulationError, match="t_track"):
+        access_model.access_time(30e-15, 0.1, 30e-6, 0.5e-9, track)
 
 
 def test_split_uses_the_access_bench_split():
@@ -110,6 +123,30 @@ def test_sense_deck_presets_the_split_and_dout(data, line, other, lat):
                 if line.startswith("XBwl") and " high " in line]
     assert "Vsae sae_s 0 pwl(0 0 2.5000e-10 0 3.5000e-10 1.2)" in deck
     assert ".tran 5e-12 3.3000e-09 0 5e-12" in deck
+
+
+def test_sense_deck_from_a_smaller_split():
+    deck = access_model.sense_deck("* preamble", VDD, 0, 0, True, "model_sense_tracked",
+                                   0.045)
+    assert ".ic v(bl)=1.155 v(xcol.xsa_st)=1.155" in deck
+    assert ".ic v(blb)=1.2 v(xcol.xsa_sc)=1.2" in deck
+    for split in (0.0, -0.01, 1.3):
+        with pytest.raises(ValueError):
+            access_model.sense_deck("* preamble", VDD, 0, 0, True, "model_sense", split)
+
+
+@pytest.mark.parametrize("data, line, other", [(0, "bl", "blb"), (1, "blb", "bl")])
+def test_tracking_deck_opens_the_wordline_with_sae_low(data, line, other):
+    deck = access_model.tracking_deck("* preamble", VDD, 15, data, True, "model_tracking")
+    raised = [line for line in deck.splitlines() if line.startswith("XBwl") and " high " in line]
+    assert raised == ["XBwl15 wlin15 high vdd vss sg13g2_buf_1"]
+    assert "Vsae sae_s 0 0" in deck
+    assert "XBpre pre_n high  vdd vss sg13g2_buf_1" in deck
+    assert ".ic v(bl)=1.2 v(xcol.xsa_st)=1.2" in deck
+    assert ".ic v(blb)=1.2 v(xcol.xsa_sc)=1.2" in deck
+    assert "Vline" not in deck and "Vother" not in deck
+    assert ".tran 5e-12 1.0000e-09 0 5e-12" in deck
+    assert "wrdata model_tracking.txt v(bl) v(blb) v(xcol.xsa_st) v(xcol.xsa_sc)" in deck
 
 
 def test_sense_deck_names_flat_latch_nodes():
@@ -187,6 +224,65 @@ def test_sense_case_missing_a_column_fails(tmp_path):
         waveform.read_table(garbled, access_model.sense_columns(True))
 
 
+def test_preset_split_of_a_smaller_split():
+    table = dict(sense_case())
+    for name in ("v(bl)", "v(xcol.xsa_st)"):
+        table[name] = table[name] + 0.055
+    found = access_model.preset_split(table, 0, True, 0.045)
+    assert found == pytest.approx({"bitline": 0.045, "latch": 0.045}, abs=1e-9)
+    with pytest.raises(SimulationError, match="not 100 mV"):
+        access_model.preset_split(table, 0, True)
+
+
+def tracking_case():
+    """bl falls 1 mV/ps from 1.2 V, st follows it 50 ps late, blb and sc
+    stay at 1.2 V: the bitline split reaches 100 mV at 100 ps, when the
+    latch split is 50 mV."""
+    return waveform.read_table(CASES / "model_tracking_q0.txt",
+                               access_model.tracking_columns(True))
+
+
+def test_tracked_split_known_answer():
+    assert access_model.tracked_split(tracking_case(), 0, True) == pytest.approx(0.05,
+                                                                                 abs=1e-6)
+
+
+def test_tracked_split_of_a_one():
+    table = dict(tracking_case())
+    table["v(bl)"], table["v(blb)"] = table["v(blb)"], table["v(bl)"]
+    table["v(xcol.xsa_st)"], table["v(xcol.xsa_sc)"] = (table["v(xcol.xsa_sc)"],
+                                                        table["v(xcol.xsa_st)"])
+    assert access_model.tracked_split(table, 1, True) == pytest.approx(0.05, abs=1e-6)
+
+
+def test_tracked_split_toward_the_other_data_fails():
+    with pytest.raises(SimulationError, match="never reaches"):
+        access_model.tracked_split(tracking_case(), 1, True)
+
+
+def test_tracked_split_with_latch_and_bitline_swapped_fails():
+    table = dict(tracking_case())
+    table["v(bl)"], table["v(xcol.xsa_st)"] = table["v(xcol.xsa_st)"], table["v(bl)"]
+    with pytest.raises(SimulationError, match="latch split is 150.0 mV"):
+        access_model.tracked_split(table, 0, True)
+
+
+def test_tracked_split_with_the_latch_the_wrong_way_fails():
+    table = dict(tracking_case())
+    table["v(xcol.xsa_sc)"] = table["v(xcol.xsa_st)"] - 0.01
+    with pytest.raises(SimulationError, match="latch split is -10.0 mV"):
+        access_model.tracked_split(table, 0, True)
+
+
+def test_tracking_case_missing_a_column_fails(tmp_path):
+    garbled = tmp_path / "tracking.txt"
+    garbled.write_text((CASES / "model_tracking_q0.txt").read_text().replace("xsa_st", "xsa_s"))
+    with pytest.raises(SimulationError, match="lacks"):
+        waveform.read_table(garbled, access_model.tracking_columns(True))
+    with pytest.raises(SimulationError, match="does not exist"):
+        waveform.read_table(tmp_path / "none.txt", access_model.tracking_columns(True))
+
+
 def test_sense_delay_known_answer():
     assert access_model.sense_delay(sense_case(), 0, VDD) == pytest.approx(0.4e-9, abs=1e-13)
 
@@ -218,6 +314,65 @@ def test_sense_delay_counts_from_the_last_dout_edge():
                                  [VDD, VDD, 0.0, 0.0, VDD, 0.0, 0.0])
     later = access_model.sense_delay(table, 0, VDD)
     assert later == pytest.approx(0.475e-9, abs=1e-13)
+
+
+def read_case():
+    """Read of q = 0 at row 15: wordline at 50 % at 1.1 ns, split of
+    100 mV at 1.2 ns, sae at 50 % at 1.2 ns, dout at 50 % at 1.5 ns."""
+    return waveform.read_table(CASES / "access_read_q0.txt", access.columns(15))
+
+
+def with_sae(table, points):
+    """Copy of a table on a 10 ps grid with sae redrawn from (ns, volts)
+    points."""
+    time = np.linspace(0, table["time"][-1], 1201)
+    copy = {name: np.interp(time, table["time"], values) for name, values in table.items()}
+    times, levels = zip(*points)
+    copy["v(sae)"] = np.interp(time, np.array(times) * 1e-9, levels)
+    return copy
+
+
+def test_transistor_intervals_known_answer():
+    split, sense = access_model.transistor_intervals(read_case(), read_case(), 15, 0, VDD)
+    assert split == pytest.approx(100e-12, abs=1e-15)
+    assert sense == pytest.approx(300e-12, abs=1e-15)
+
+
+def test_transistor_intervals_take_the_split_from_the_split_run():
+    # in the split run bl reaches the 100 mV split 50 ps later, at 1.25 ns
+    early = read_case()
+    late = dict(early)
+    late["v(bl)"] = np.interp(early["time"], early["time"] + 50e-12, early["v(bl)"])
+    split, sense = access_model.transistor_intervals(late, early, 15, 0, VDD)
+    assert split == pytest.approx(150e-12, abs=1e-15)
+    assert sense == pytest.approx(300e-12, abs=1e-15)
+    split, sense = access_model.transistor_intervals(early, late, 15, 0, VDD)
+    assert split == pytest.approx(100e-12, abs=1e-15)
+
+
+def test_transistor_intervals_with_a_later_sae():
+    table = with_sae(read_case(), [(0, 0), (1.25, 0), (1.35, VDD), (12, VDD)])
+    split, sense = access_model.transistor_intervals(read_case(), table, 15, 0, VDD)
+    assert split == pytest.approx(100e-12, abs=1e-15)
+    assert sense == pytest.approx(200e-12, abs=1e-15)
+
+
+def test_transistor_intervals_of_a_wrong_read_fail():
+    with pytest.raises(SimulationError, match="no valid dout"):
+        access_model.transistor_intervals(read_case(), read_case(), 15, 1, VDD)
+
+
+def test_transistor_intervals_without_a_split_fail():
+    table = dict(read_case())
+    table["v(bl)"] = table["v(blb)"] - 0.05
+    with pytest.raises(SimulationError, match="never splits"):
+        access_model.transistor_intervals(table, read_case(), 15, 0, VDD)
+
+
+def test_transistor_intervals_with_sae_after_dout_fail():
+    table = with_sae(read_case(), [(0, 0), (1.55, 0), (1.65, VDD), (12, VDD)])
+    with pytest.raises(SimulationError, match="out of order"):
+        access_model.transistor_intervals(read_case(), table, 15, 0, VDD)
 
 
 # ============================================================================
