@@ -521,20 +521,26 @@ same ff_hot deck gave 2238 nA with it (a run outside CI, ``doc/self_test.rst``).
 The access time runs from the wordline at 50 % to dout valid, with sae fired
 when the bitlines are split by 100 mV, on the extracted column with the
 wordline driver's schematic on row 0 and row 15. The access model predicts
-it from three block runs at the same corner:
+it from block runs at the same corner:
 
-   t_access = C_bl x dV_sense / I_read + t_sense
+   t_access = C_bl x dV_sense / I_read + t_sense + t_track
 
 with C_bl the bitline capacitance of the extracted column, dV_sense the
-100 mV split, I_read the read current of the cell on that bitline and t_sense
-the sense amplifier's delay from sae to dout on its real load.
+100 mV split, I_read the read current of the cell on that bitline, t_sense
+the sense amplifier's delay from sae to dout on its real load from a held
+split, and t_track its extra delay from the smaller split that the latch
+nodes hold when sae fires. The latch nodes follow the falling bitline
+through the isolation devices with a lag, so a run with the read cell
+pulling through its open wordline and sae low gives the latch split at the
+moment the bitlines reach dV_sense (dV_latch), and t_track is the sense
+delay from that split less t_sense (``doc/models.rst``).
 
 The table gives the access time of the slowest read (row 0 or row 15, either
-data) at every corner, the model's figure for the same read and its terms,
-from the ``access`` and ``model`` benches of the CI run of section 5. The
-model is fast at every corner, mostly in t_sense, because in a real read the
-bitline is still falling when sae fires and the latch nodes lag behind it
-(``doc/models.rst``).
+data) at every corner, the model's figure for the same read and its terms.
+They were printed by ``signoff sim signoff/acacia_latch.toml model --corner
+CORNER --out build/sim/model-CORNER`` at commit 4575c5c on the extracted
+column, one run a corner outside CI, and the transistor figures equal those
+of the access bench in the CI run of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -546,41 +552,56 @@ bitline is still falling when sae fires and the latch nodes lag behind it
      - C_bl (fF)
      - I_read (uA)
      - t_sense (ns)
+     - dV_latch (mV)
+     - t_track (ns)
    * - tt
      - 0.583
-     - 0.521
-     - 10.64
+     - 0.570
+     - 2.35
      - 31.5
      - 53.8
      - 0.463
+     - 36.2
+     - 0.048
    * - ss_cold
      - 1.077
-     - 0.918
-     - 14.79
+     - 1.018
+     - 5.47
      - 31.6
      - 29.2
      - 0.810
+     - 45.6
+     - 0.100
    * - ff_hot
      - 0.371
-     - 0.346
-     - 6.81
+     - 0.369
+     - 0.48
      - 31.4
      - 79.5
      - 0.306
+     - 32.7
+     - 0.024
    * - sf_cold
      - 0.783
-     - 0.707
-     - 9.73
+     - 0.757
+     - 3.24
      - 31.6
      - 33.5
      - 0.612
+     - 51.5
+     - 0.051
    * - fs_hot
      - 0.760
-     - 0.667
-     - 12.24
+     - 0.733
+     - 3.47
      - 31.6
      - 42.0
      - 0.592
+     - 35.1
+     - 0.067
+
+The model is fast at every corner, by 0.48 % to 5.47 %, which leaves at
+least 9.5 points of the specification's 15 % (ss_cold).
 
 The read below is the slowest read of the access bench at ss_cold, the
 slowest corner (row 0, q = 0), from the CI run of section 5.

@@ -12,11 +12,15 @@ Models
 
 The access model gives the read access time of the column as the time that
 the read cell takes to split the bitlines by dV_sense, followed by the delay
-of the sense amplifier:
+of the sense amplifier from a held split, and by the delay that the latch
+loses because its nodes trail a bitline that is still falling when sae
+fires:
 
 ::
 
-    t_access = C_bl x dV_sense / I_read + t_sense
+    t_access = C_bl x dV_sense / I_read + t_sense + t_track
+
+    t_track  = t_sense(dV_latch) - t_sense
 
 The equation is ``access_time`` in ``acacia/access_model.py``. Each term is
 taken from its own run of the extracted column at the corner of the
@@ -48,26 +52,57 @@ other cell the opposite value).
    * - t_sense
      - 3.3 ns transient with sae rising through its pin buffer
      - every wordline low, the discharged bitline and the latch node behind
-       its isolation device set 100 mV below vdd, the other pair at vdd, dout
-       preset to the opposite value, delay from sae at 50 % to dout at 50 %,
-       and the run fails unless both preset splits are within 10 mV of
-       dV_sense
+       its isolation device set dV_sense below vdd, the other pair at vdd,
+       dout preset to the opposite value, delay from sae at 50 % to dout at
+       50 %, and the run fails unless both preset splits are within 10 mV
+   * - dV_latch
+     - 1 ns transient, the tracking run
+     - wordline of the read row high through its driver, both bitlines and
+       both latch nodes released from vdd, sae held low, split of the latch
+       nodes at the moment the bitline split first reaches dV_sense, and the
+       run fails unless it lies between 0 and dV_sense + 10 mV
+   * - t_sense(dV_latch)
+     - the t_sense run from a split of dV_latch
+     - both bitlines and both latch nodes preset to dV_latch, since a held
+       bitline split larger than the latch's would pull the latch nodes
+       toward it through the closing isolation devices
+
+The latch nodes (st and sc) follow the bitlines through the isolation pMOS
+devices while sae is low. Each node carries its devices and wiring, and the
+extraction puts 3.2 fF between st and sc, so the split of the two nodes
+follows the bitline split through the isolation resistance as an RC network
+follows a ramp. When sae fires at a bitline split of dV_sense, the latch
+therefore starts from a smaller split, and a latch that starts from less
+takes longer to regenerate. The t_sense run holds the split still, so its
+latch starts from the full dV_sense and the term is missing there. In the
+tracking run at ss_cold the latch split reached 100 mV 84 ps after the
+bitline split, and held 45.6 mV when the bitlines were 100 mV apart. The
+access bench's slowest read at ss_cold, rerun with the latch nodes saved
+(the same deck, outside any bench), showed the same lag: 114 mV on the
+bitlines and 30.0 mV on the latch nodes at sae's 50 % point, against
+95.9 mV in the t_sense run.
 
 The ``model`` bench also runs the transistor read with the access bench's own
 definition, from the wordline at 50 % to dout at 50 % with sae at the 100 mV
 split, over rows 0 and 15 and both data. It takes the slowest of the four
 reads, computes the model for that row and data, and prints
-``access_error_pct``, the difference over the transistor figure.
+``access_error_pct``, the difference over the transistor figure. Beside each
+term it prints the same interval of that read. The split interval
+(``split_transistor_ps``) runs from the wordline at 50 % to the 100 mV split
+in the access bench's first run, which fires sae late so that its edge
+leaves the bitlines alone. The sense interval (``sense_transistor_ps``) runs
+from sae at 50 % to dout at 50 % in the timed read. sae reaches 50 % within
+10 ps of the split, so the two intervals add up to the access time within
+that.
 
 1.1 Results
 -----------
 
 The figures below were printed by ``signoff sim signoff/acacia_latch.toml
-model --corner CORNER --out build/model-CORNER`` at commit eac35c2, one run a
-corner, on the Magic extraction (capacitance only) of the column. They come
-from no CI run. The transistor split is the time from the wordline at 50 % to
-the 100 mV split, and the transistor sense delay is the rest of the access
-time.
+model --corner CORNER --out build/sim/model-CORNER`` at commit 4575c5c, one
+run a corner, on the Magic extraction (capacitance only) of the column with
+the wordline driver's schematic. They come from no CI run. The first table
+gives the terms.
 
 .. list-table::
    :header-rows: 1
@@ -76,60 +111,98 @@ time.
      - Read
      - C_bl (fF)
      - I_read (uA)
-     - Split, model / transistors (ps)
-     - t_sense, model / transistors (ps)
-     - t_access, model / transistors (ns)
-     - Error (%)
+     - t_sense (ps)
+     - dV_latch (mV)
+     - t_track (ps)
    * - tt
      - row 0, data 0
-     - 35.01
+     - 31.51
      - 53.78
-     - 65.1 / 71
-     - 465.0 / 511
-     - 0.5301 / 0.5832
-     - 9.11
+     - 462.6
+     - 36.18
+     - 48.4
    * - ss_cold
-     - row 15, data 0
-     - 35.14
+     - row 0, data 0
+     - 31.64
      - 29.22
-     - 120.2 / 135
-     - 811.7 / 937
-     - 0.9319 / 1.0762
-     - 13.40
+     - 809.6
+     - 45.64
+     - 100.4
    * - ff_hot
      - row 15, data 0
-     - 34.90
+     - 31.40
      - 79.55
-     - 43.9 / 46
-     - 308.2 / 324
-     - 0.3520 / 0.3724
-     - 5.46
+     - 306.2
+     - 32.74
+     - 23.5
    * - sf_cold
      - row 0, data 0
-     - 35.07
+     - 31.57
      - 33.52
-     - 104.6 / 118
-     - 615.1 / 667
-     - 0.7197 / 0.7881
-     - 8.68
+     - 612.3
+     - 51.46
+     - 50.8
    * - fs_hot
      - row 0, data 0
-     - 35.08
+     - 31.58
      - 41.97
-     - 83.6 / 89
-     - 594.6 / 667
-     - 0.6782 / 0.7594
-     - 10.69
+     - 591.5
+     - 35.11
+     - 66.6
 
-The model is fast at every corner, and the specification's 15 % is met at
-each of them, with the least margin at ss_cold. Most of the error lies in
-the sense term. When sae fires in a read, the bitline is still falling at
-about 1 mV/ps, and the latch nodes follow it through the isolation PMOS with
-a lag. At ss_cold the latch nodes were 34 mV apart as sae reached 50 %,
-against 98 mV in the preset run, so the latch took about 125 ps longer to
-resolve. The split term is low by 4 to 11 %, because the read current is
-taken with the wordline fully high while the cell in a read starts on a
-rising wordline.
+The second table sets each part of the model beside the same interval of the
+transistor read, and gives the margin to the specification's 15 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Split, model / transistors (ps)
+     - Sense, model / transistors (ps)
+     - t_access, model / transistors (ns)
+     - Error (%)
+     - Margin (points)
+   * - tt
+     - 58.6 / 63.8
+     - 511.1 / 518.6
+     - 0.5696 / 0.5833
+     - 2.345
+     - 12.655
+   * - ss_cold
+     - 108.3 / 121.5
+     - 910.0 / 954.1
+     - 1.0182 / 1.0772
+     - 5.472
+     - 9.528
+   * - ff_hot
+     - 39.5 / 41.5
+     - 329.6 / 329.0
+     - 0.3691 / 0.3709
+     - 0.481
+     - 14.519
+   * - sf_cold
+     - 94.2 / 106.8
+     - 663.2 / 675.1
+     - 0.7573 / 0.7827
+     - 3.239
+     - 11.761
+   * - fs_hot
+     - 75.2 / 80.8
+     - 658.1 / 677.9
+     - 0.7334 / 0.7597
+     - 3.471
+     - 11.529
+
+The model is still fast at every corner, with the least margin at ss_cold.
+The split term is low by 2 to 13 ps, because the read current is taken with
+the wordline fully high while the cell in a read starts on a rising
+wordline. The sense term is low by up to 44 ps (ss_cold). The tracking run
+holds sae low, while in the read sae's rising edge already narrows the
+isolation devices in the 50 ps before its 50 % point, so the latch in the
+read tracks less (30.0 mV at ss_cold against the run's 45.6 mV). A tracking
+run with sae rising at the split is not possible at every corner, because
+the split takes 40 ps at ff_hot from the release and sae's pin buffer alone
+takes 70 ps.
 
 2. Separatrix predictor
 =======================
@@ -266,9 +339,12 @@ one corner.
      - 194
      - 148
 
-The model's own three runs take about 14 s at tt. The rest is the transistor
-read, whose eight runs each lasted 13 ns of simulated time at that commit,
-because the access bench's window ran 10 ns past the wordline. Since commit
-1f06689 the window runs 6 ns past the wordline, each read run lasts 9 ns and
-takes a 10 ps largest step instead of 5 ps (``doc/failures.rst``, section 11);
-the times above were not measured again.
+The model's own three runs took about 14 s at tt at that commit. The rest is
+the transistor read, whose eight runs each lasted 13 ns of simulated time at
+that commit, because the access bench's window ran 10 ns past the wordline.
+Since commit 1f06689 the window runs 6 ns past the wordline, each read run
+lasts 9 ns and takes a 10 ps largest step instead of 5 ps (``doc/failures.rst``,
+section 11). At commit 4575c5c, with the tracking run and the second sense
+run added, the model bench took 77 to 84 CPU-s a corner (user and system,
+``/usr/bin/time`` around the commands of section 1.1, three corners at a
+time at nice 19 beside other work). The predictor was not measured again.
