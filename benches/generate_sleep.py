@@ -13,10 +13,11 @@ from acacia import nodes, retention  # noqa: E402
 from benches import generate  # noqa: E402
 from benches.generate import (AWAKE, COLUMNS, PRECHARGE_END, ROWS, SAMPLE,  # noqa: E402
                               SENSE_ON, STANDBY, WORDLINE_OFF, WORDLINE_ON, banner,
-                              checkerboard, macro_pins, macro_supplies, pin_mux, pwl,
+                              bist_block, checkerboard, macro_pins, macro_supplies, pin_mux, pwl,
                               sleep_state_ic, title, wrapped)
 
 V_RET = retention.V_RET
+SCRIPT = pathlib.Path(__file__).name
 
 # sleep control just after power-up with sleep low: header on, clamps on
 POWER_UP = tuple((node, 1 - level) if node in ("xslp.rc", "xslp.rc_n", "xslp.rc_ok", "clamp")
@@ -46,6 +47,10 @@ READ_ROW   = 5
 # vddp ramps within 5 ns and ready rises after 8 ns at every corner
 ISOLATION_SPAN = 6.0
 
+# Load deck, ns: leakage before the step, capacitance from its charge
+LOAD_START = 10.0
+LOAD_STOP  = 30.0
+
 # a window ends this far before a source edge or the end of the run
 EDGE_GUARD = 0.1
 
@@ -53,6 +58,13 @@ EDGE_GUARD = 0.1
 STARTS = {"sleep_exit_zero": 0.0, "sleep_exit_low": 0.4}
 
 DOUTS = [f"dout{column}" for column in range(COLUMNS)]
+
+# The self-test's supply load on vddp, stood in for by kit decap cells.
+# benches/vddp_load.sp measures both at every corner; 38 cells match the
+# self-test's 1.34 pF at vdd and tt.
+LOAD_CELLS = 38
+LOAD_STEP  = 0.02                  # V, supply step that the capacitance is taken from
+LOAD_LOW   = 0.4                   # V, the hold's second end state
 
 
 def column_path(column):
@@ -114,13 +126,19 @@ def pins(steps, sleep_levels, sleep_start):
     return out
 
 
+def self_test_load(supply, prefix=""):
+    """Kit decap cells with the self-test's supply capacitance."""
+    return [f"XLOAD_{prefix}{cell:<2} {supply} vss sg13g2_decap_8" for cell in range(LOAD_CELLS)]
+
+
 def logic_and_macro():
     out = title("Pin multiplexer and gated outputs on vddp")
-    out.append("* ngspice stopped, or crawled at a few nanoseconds in ten minutes, whenever")
-    out.append("* the synthesised self-test sat on a vddp that ramped, so these decks")
-    out.append("* hold the pin multiplexer alone, its self-test side tied low. Tie-high")
-    out.append("* cells on vddp stand in for pass and done after a passing test, high at")
-    out.append("* entry and following vddp down, into the isolation gates on vdd.")
+    out.append("* ngspice stalls with the synthesised self-test on a vddp that ramps from")
+    out.append("* 0 V, so these decks hold the pin multiplexer alone, its self-test side")
+    out.append("* tied low, and load vddp with kit decap cells of the self-test's supply")
+    out.append("* capacitance (vddp_load.sp). Tie-high cells on vddp stand in for pass")
+    out.append("* and done after a passing test, high at entry and following vddp down,")
+    out.append("* into the isolation gates on vdd.")
     out.append("XTIE_low  bist_low  vddp vss sg13g2_tielo")
     out += pin_mux("Xmux", "test", lambda pin: f"{pin}_pin", lambda pin: "bist_low",
                    lambda pin: pin, "vddp")
@@ -128,6 +146,8 @@ def logic_and_macro():
     for name in ("pass", "done"):
         out.append(f"XTIE_{name} {name}_hi vddp vss sg13g2_tiehi")
         out.append(f"XISO_{name} {name}_hi ready {name}_out vdd_mac vss isolation_gate")
+    out.append("")
+    out += self_test_load("vddp")
     out.append("")
 
     out += title("Macro")
@@ -194,7 +214,7 @@ def isolated_outputs(start, stop):
 
 def entry_deck():
     out = ["acacia_latch sleep_entry: wake, one read, sleep, vdda to the retention level"]
-    out += banner("sleep_entry.sp", "entry into deep sleep after a read")
+    out += banner("sleep_entry.sp", "entry into deep sleep after a read", SCRIPT)
 
     vdda = (f"0 {{vdd}} {SLEEP_ON + T_SLP:g}n {{vdd}} "
             f"{SLEEP_ON + T_SLP + VDDA_RAMP:g}n {V_RET:g}")
@@ -255,7 +275,7 @@ def read_steps(start):
 
 def exit_deck(name, level):
     out = [f"acacia_latch {name}: exit from deep sleep with vddp at {level:g} V, one read"]
-    out += banner(f"{name}.sp", f"deep-sleep exit from {level:g} V and one read")
+    out += banner(f"{name}.sp", f"deep-sleep exit from {level:g} V and one read", SCRIPT)
 
     vdda = f"0 {V_RET:g} {VDDA_UP:g}n {V_RET:g} {VDDA_UP + 10:g}n {{vdd}}"
     out += supplies(vdda)
@@ -304,8 +324,62 @@ def exit_deck(name, level):
     return "\n".join(out)
 
 
+# ============================================================================
+# Self-test load on vddp
+# ============================================================================
+
+def load_measures(meter, label):
+    """Leakage before the supply step, and capacitance from the step's
+    charge less that leakage. ngspice counts a source's current into its
+    positive node, so a load's current is negative."""
+    span = LOAD_STOP - LOAD_START
+    return [f".meas tran {label}_i avg i({meter}) from={LOAD_START / 2:g}n to={LOAD_START:g}n",
+            f".meas tran {label}_q integ i({meter}) from={LOAD_START:g}n to={LOAD_STOP:g}n",
+            f".meas tran {label}_cap_pf param='-1e12 * ({label}_q - {label}_i * {span:g}e-9) "
+            f"/ {LOAD_STEP:g}'",
+            f".meas tran {label}_leak_na param='-1e9 * {label}_i'"]
+
+
+def load_deck():
+    out = ["acacia_latch vddp_load: the self-test's supply load and its stand-in"]
+    out += banner("vddp_load.sp", "self-test supply capacitance and leakage on vddp", SCRIPT)
+
+    out += title("Supplies")
+    out.append("* Each load has its own supply and meter, held at vdd or at the hold's")
+    out.append(f"* {LOAD_LOW:g} V and stepped by {LOAD_STEP * 1000:g} mV. The capacitance is the charge of the")
+    out.append("* step less the leakage, over the step.")
+    out += ["Vvdd vdd 0 {vdd}", "Vvss vss 0 0", "Vlow low_s 0 0"]
+    levels = {"high": "vdd", "low": f"{LOAD_LOW:g}"}
+    for load in ("test", "load"):
+        for name, level in levels.items():
+            out.append(f"V{load}_{name} {load}_{name} 0 pwl(0 {{{level}}} {LOAD_START:g}n {{{level}}} "
+                       f"{LOAD_START + 1:g}n {{{level} + {LOAD_STEP:g}}})")
+
+    out += title("Self-test held in reset")
+    out.append("* every input low through a kit buffer, ready low as in the hold and")
+    out.append("* until ready rises at exit")
+    out.append("XB_low in_low low_s vdd vss sg13g2_buf_1")
+    for name in levels:
+        out += bist_block(f"Xbist_{name}", f"{name}_", "vdd", supply=f"test_{name}",
+                          inputs="in_low")
+    out += title("Stand-in of kit decap cells")
+    for name in levels:
+        out += self_test_load(f"load_{name}", f"{name}_")
+
+    out += title("Analysis")
+    out.append(".options reltol=1e-4")
+    out.append(f".tran 0.1n {LOAD_STOP:g}n 0 0.5n")
+
+    out += title("Measures")
+    for load, label in (("test", "self_test"), ("load", "stand_in")):
+        for name in levels:
+            out += load_measures(f"V{load}_{name}", label + ("" if name == "high" else "_low"))
+    out += ["", ".end", ""]
+    return "\n".join(out)
+
+
 def decks():
-    found = {"sleep_entry.sp": entry_deck()}
+    found = {"sleep_entry.sp": entry_deck(), "vddp_load.sp": load_deck()}
     for name, level in STARTS.items():
         found[f"{name}.sp"] = exit_deck(name, level)
     return found
