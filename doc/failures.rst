@@ -460,3 +460,80 @@ and the header drop within 0.01 mV, in 567 s to 631 s of CPU time a corner.
 The array deck now carries that shunt. The entry deck, which stopped at
 ss_cold with the same node named, was mended by the sparse solver instead
 (section 24).
+
+28. Access model short in its sense term
+========================================
+
+The model row read 14.788 % at ss_cold (``signoff sim
+signoff/acacia_latch.toml model --corner ss_cold``, commit d1b4498, extracted
+column), 0.21 points inside the specification's 15 %. The split term agreed
+with the read within 13 ps, while the sense term was 810 ps against 954 ps in
+the read. The access bench's read deck of row 0, data 0, rerun with the sense
+amplifier's inner nodes saved, showed the bitlines 114 mV apart at sae's 50 %
+point and the latch nodes st and sc only 30.0 mV apart, against 95.9 mV in
+the model's sense run. The latch nodes follow the falling bitline through the
+isolation pMOS devices with a lag (the extraction puts 3.2 fF between st and
+sc), and the sense run held the split still, so its latch started from the
+full 100 mV. Held sense runs from 50 mV and 30 mV took 897 ps and 974 ps.
+
+Fix: a tracking run (read cell pulling through its open wordline, sae low)
+gives the latch split when the bitlines reach 100 mV, 45.6 mV at ss_cold, and
+a second held sense run from that split gives the added term, 100.4 ps. The
+row then read 2.345 % (tt), 5.472 % (ss_cold), 0.481 % (ff_hot), 3.239 %
+(sf_cold) and 3.471 % (fs_hot) at commit 4575c5c.
+
+Tried and not taken:
+
+- A held run with the bitlines at 100 mV and only the latch nodes at
+  45 mV gave 838 ps at ss_cold, because the held bitline split pulls the
+  latch nodes back toward it through the isolation devices while sae
+  rises. Both pairs are preset to the tracked split instead.
+- A tracking run with sae rising as the bitlines reach 100 mV cannot be
+  timed at every corner, since the split takes about 40 ps from the
+  release at ff_hot and the sae pin buffer alone takes 70 ps. The run keeps
+  sae low, which leaves the last 44 ps of the ss_cold gap, where sae's
+  edge narrows the isolation devices before its 50 % point.
+- The transistor split interval first taken from the timed read gave
+  111.7 ps at ss_cold against 121.5 ps in the access bench's split run,
+  because sae's rising edge lifts the bitlines unequally before its 50 %
+  point. The printed interval is taken from the split run.
+
+29. Self-test on a ramping vddp, once more
+=========================================
+
+The exit deck from 0 V was typed out with the synthesised self-test on vddp
+in place of the tie cells, at the kit's settings (gear, reltol 1e-4, KLU).
+At tt it had not finished after 12 minutes, signoff's limit for the bench.
+The self-test alone on a supply that stepped from 0 V to vdd in 1 ns, every
+input low, had not reached 30 ns after 5 minutes. The same netlist on a
+supply that starts at vdd or at 0.4 V and steps by 20 mV runs in about 30 s
+of CPU time, so the stall comes with the power-up of its flip-flops from
+0 V. The three deep-sleep decks therefore keep the tie cells and load vddp
+with 38 kit decap cells, which match the self-test's supply capacitance
+measured by ``benches/vddp_load.sp`` (1.34 pF at vdd and tt). The stand-in
+leaks less than the self-test at the hot corners (196 nA against 709 nA at
+ff_hot and vdd), which moves vddp by a few millivolts over a hold window of
+100 ns and is small beside the milliamperes of the header's inrush. The run
+with the self-test itself stays in ``signoff/pending``.
+
+30. Deep-sleep current at ff_hot out of reach for the cell
+==========================================================
+
+The deep-sleep budget at ff_hot is 500 nA for the whole macro. The cells
+alone draw about that much. ``make cell-leakage`` (record in
+``doc/retention_leakage.txt``, schematic bitcell) holds one cell in each
+state at V_RET with the wordline at 0 V. With the bitlines at 0 V, where a
+long hold leaves them, the pair draws 5.48 nA from vdda at ff and 70 C,
+2.74 nA a cell and 701 nA for 256 cells, and 0.076 nA at tt (9.8 nA for
+the array). With the bitlines held at vdda the pair still draws 5.48 nA,
+2.64 nA from vdda and 2.84 nA from the bitlines, because the low node's
+access device then leaks from the bitline. A bitline keeper therefore moves
+the current to another supply and does not remove it. Longer channels do
+not help in this kit's lv NMOS, whose leakage rises with channel length
+(reverse short-channel effect; kit notes give 13 % more at 0.18 um and 42 %
+more at 0.26 um for the light side's three devices). No header can bring
+the macro under 500 nA with this cell. Three header attempts are recorded in
+section 18 and in the row's ``out_of_reach``. A cell of thick-oxide devices
+leaks about 250 times less but carries 8 to 17 times less current at
+ss_cold, so it would be a new design with its own access, write and
+critical-charge rows. The row stays printed as unmet with its best figure.
