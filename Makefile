@@ -8,8 +8,10 @@ CONFIG  := signoff/acacia_latch.toml
 CORNER  ?= tt
 
 SLEEP_DECKS := benches/sleep_entry.sp benches/sleep_exit_zero.sp benches/sleep_exit_low.sp
+SHORT_DECKS := benches/sleep_exit_short.sp benches/sleep_hold_short.sp
 GENERATED   := spice/acacia_latch.spice benches/array.sp benches/standby.sp \
-               benches/read_mismatch.sp cosim/cosim.sp cosim/cosim_short.sp $(SLEEP_DECKS)
+               benches/read_mismatch.sp cosim/cosim.sp cosim/cosim_short.sp $(SLEEP_DECKS) \
+               $(SHORT_DECKS)
 
 .PHONY: all gds test typical sim signoff plot-sleep-exit plot-sense-split crossings qcrit-nocap cosim cosim-short \
         generated-clean clean netlists bist-sequence bist-reset bist-wake bist-flow
@@ -28,6 +30,10 @@ benches/array.sp benches/standby.sp &: benches/generate.py
 
 $(SLEEP_DECKS) &: benches/generate_sleep.py benches/generate.py acacia/retention.py
 	$(PYTHON) benches/generate_sleep.py
+
+$(SHORT_DECKS) &: benches/generate_sleep_short.py benches/generate.py acacia/retention.py \
+                  spice/acacia_latch.py
+	$(PYTHON) benches/generate_sleep_short.py
 
 benches/read_mismatch.sp: benches/generate_read_mismatch.py
 	$(PYTHON) benches/generate_read_mismatch.py
