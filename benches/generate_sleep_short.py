@@ -151,7 +151,9 @@ def exit_deck():
     out += hold_state(0.0)
 
     out += title("Analysis")
-    out.append(".options reltol=1e-3")
+    out.append("* KLU took 15563 Newton iterations at ss_cold once the release delay's")
+    out.append("* rhigh carried current, against 552 with the sparse solver.")
+    out.append(".options reltol=1e-3 sparse")
     out.append(f".tran 1n {EXIT_STOP:g}n")
 
     out += title("Measures")
@@ -189,7 +191,7 @@ def hold_deck():
     out += hold_state(0.0)
 
     out += title("Analysis")
-    out.append(".options reltol=1e-3")
+    out.append(".options reltol=1e-3 sparse")
     out.append(f".tran 1n {HOLD_TO:g}n")
 
     out += title("Measures")
