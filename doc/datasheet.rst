@@ -960,6 +960,78 @@ below, from ``make plot-sleep-exit`` on the extracted column.
 
 .. image:: plots/sleep_exit_tt.png
 
+16.3 Short benches
+------------------
+
+Two short benches guard the mode's own circuits at a few seconds a corner.
+Each holds the sleep control, the header, the decoder, the wordline drivers
+and clamps, the control drivers and all 18 isolation gates, with one
+extracted column on the wordlines and on vddp. ``sleep_exit_short`` starts
+from the hold's end state with vddp and both bitlines at 0 V and wakes the
+macro, and ``sleep_hold_short`` stays asleep and takes the deep-sleep current
+of the always-on parts on vdd and of the column's 16 cells on vdda. Each
+wordline carries one column instead of sixteen, so the same pull-up during
+vddp's ramp moves it further than in the macro, and the short exit is the
+stricter test of the 100 mV excursion row. The hold current is a part of the
+macro's own, so it is held to the macro's budgets of 15 nA at tt and 500 nA
+at ff_hot.
+
+The figures below come from ``signoff sim signoff/acacia_latch.toml BENCH
+--corner CORNER`` at each corner on the extracted column. The faults are the
+planted patches of ``tests/faults`` applied to a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 11 11 11 11 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - largest wordline excursion at exit from 0 V (mV)
+     - 100
+     - 5.3
+     - 4.1
+     - 8.3
+     - 4.8
+     - 4.6
+   * - the same with clamp_early (mV)
+     - 100
+     - 183.0
+     - 154.6
+     - 166.1
+     - 184.8
+     - 167.4
+   * - tWAKE (ns)
+     -
+     - 14.8
+     - 23.4
+     - 8.8
+     - 17.9
+     - 12.7
+   * - deep-sleep current, always-on parts and one column (nA)
+     - 15 at tt, 500 at ff_hot
+     - 4.98
+     - 0.32
+     - 208.1
+     - 2.77
+     - 19.1
+   * - the same with header_stage (nA)
+     - 15 at tt
+     - 28.5
+     -
+     - 389.4
+     -
+     -
+
+The always-on parts draw 4.44 nA of the 4.98 nA at tt and 177.3 nA of the
+208.1 nA at ff_hot, almost all of it the header's off current with vddp near
+0 V. With header_stage the header stays on, vddp sits at vdd and the
+periphery leaks through it.
+
 17. Unmet figures
 =================
 
@@ -975,8 +1047,9 @@ missed, 726.7 nA against 500 nA, because the cells on vdda at V_RET with the
 bitlines at 0 V draw about 490 nA. Meeting it needs less leakage in the
 bitcell's minimum-length devices or bitlines held up during the hold, and
 the bitcell is shared by every other row, so it was not changed. The planted
-fault that releases the clamps with sleep is not caught on the extracted
-columns (``doc/failures.rst``, section 25), the deep-sleep decks hold the pin
-multiplexer but not the synthesised self-test, whose run on a ramping vddp
-stalled ngspice, and CI's CPU time grew by more than the 10 % allowed. Each
-is listed in ``signoff/pending`` with its figure.
+fault that releases the clamps with sleep lifts the wordlines of the full
+exit decks by 43 mV to 56 mV only, under their 100 mV rows, and is caught
+by the short exit bench of section 16.3 instead. The deep-sleep decks hold
+the pin multiplexer but not the synthesised self-test, whose run on a
+ramping vddp stalled ngspice, and CI's CPU time grew by more than the 10 %
+allowed. Each is listed in ``signoff/pending`` with its figure.
