@@ -537,3 +537,104 @@ section 18 and in the row's ``out_of_reach``. A cell of thick-oxide devices
 leaks about 250 times less but carries 8 to 17 times less current at
 ss_cold, so it would be a new design with its own access, write and
 critical-charge rows. The row stays printed as unmet with its best figure.
+
+31. Clamp fault caught on a short exit bench
+============================================
+
+The planted fault ``clamp_early`` lifted the wordlines of the sixteen
+extracted columns by 43.0 mV to 55.8 mV, under the 100 mV row, and each of
+its five reruns of the full exit deck took 111 s to 175 s in series. The new
+short exit bench (``sleep_exit_short``) holds the sleep control, the header,
+the decoder, the wordline drivers, the clamps, the control drivers and the
+isolation gates whole, with one extracted column on the wordlines and vddp.
+Each wordline then carries one column instead of sixteen, so the same
+pull-up during vddp's ramp moves it further. The clean bench gives 4.1 mV to
+8.3 mV over the five corners, and the fault gives 154.6 mV to 184.8 mV
+(``signoff sim signoff/acacia_latch.toml sleep_exit_short --corner CORNER``
+at each corner on a patched copy), so the fault is now caught by the bench's
+own row, ``wordline_exit_short``. The full decks keep their wordline rows.
+With KLU the short exit took 83 s at ss_cold (the solver fault of the next
+section but one), so both short decks select the sparse solver, which ran
+every corner in about 7 s with the same figures.
+
+32. Header left on in deep sleep
+================================
+
+The second slip of the mode, ``header_stage``, drives the header gate's
+output stage from s1 instead of s2, so the header is on in deep sleep and
+off while awake. On the full exit deck it had stalled the run (section 25 of
+``doc/failures.rst``), because the exit then powers the periphery down. The
+new short hold bench (``sleep_hold_short``) never wakes. It holds the same
+blocks as the short exit bench, sleep high throughout, and takes the
+deep-sleep current of the always-on parts and of the one column's cells.
+The clean bench gives 4.98 nA at tt and 208.1 nA at ff_hot, and the fault
+28.5 nA at tt and 389.7 nA at ff_hot, with vddp at vdd. The row
+``deep_sleep_short_typical`` (15 nA at tt, the macro's own budget, which a
+part of the macro must meet as well) catches it.
+
+33. Slow exit deck at fs_hot
+============================
+
+sleep_exit_low took 399 s at fs_hot in the CI run of d1b4498 against 85 s at
+tt. The same deck, run alone with ``.options acct`` on a copy of the run
+folder, spent 115 s in its operating point and 582 s in the transient at
+fs_hot, with 17469 Newton iterations for 803 time points (22 a point),
+against 2083 iterations for 372 points at tt (5.6 a point). Nearly all the
+extra points lie after sleep falls, while the release delay charges its RC
+node through the rhigh resistor. The singular matrix reported at xmac.wl12
+comes from the operating point and names a different node at each corner
+(xmac.xcol0.xsa_st at tt, xhdr.mid in the short exit deck), so it is not
+the cause.
+
+The short exit deck showed the same fault at ss_cold (15563 iterations for
+484 points, 73 s, against 7 s at tt), which made it a cheap test case:
+
+- the sparse solver: 552 iterations, 3.9 s;
+- a plain 160 kOhm resistor in place of the rhigh (KLU): 589 iterations,
+  3.3 s, so the kit's r3_cmc resistor triggers it;
+- ``method=trap`` (KLU): 765 iterations, but on the full fs_hot deck still
+  14647 iterations, so not taken;
+- ``abstol=1e-10`` (KLU): 2647 iterations, so Newton stalls on a current
+  near abstol, but a looser abstol blurs the nanoampere hold figures;
+- ``rshunt=1e12``, ``gmin=1e-10``, ``vntol=1e-5``, reltol 1e-4 and the
+  rhigh's self-heating on: no gain.
+
+ngspice refactors KLU with the pivots of the first factorisation and
+ignores the pivot tolerance, while the sparse solver pivots afresh, which
+fits what was seen. The sparse solver cured the transient of the full deck
+(1184 iterations for 348 points at fs_hot, 49 s), but its operating point
+with the deck's 545 ``.ic`` nodes cost about 300 s at every corner, so the
+whole deck ran 411 s at fs_hot and 355 s at tt against 639 s and 159 s
+with KLU (``signoff sim ... sleep_exit_low``, same machine, nice 19,
+shared cores). Its figures at fs_hot matched KLU's to the printed digit,
+but at tt its hold current from 0.4 V was 17.2 nA against 12.1 nA, so the
+operating point settled the 0.4 V periphery differently. Four ways to
+cheapen the operating point failed. The cells set by ``.nodeset`` instead
+of ``.ic`` ran the operating point four times faster with KLU, but with the
+sparse solver 136 cells lost their state in gmin stepping. A start with
+``uic`` and the sleep control set by ``.ic`` ran in 62 s, but the periphery
+started at 0 V under a vddp of 0.4 V, which lifted the wordlines by 117 mV
+and the isolated outputs by 553 mV at t = 0. ngspice's transient operating
+point (``optran``) stopped with a time step too small with either solver,
+and 500 direct Newton iterations with gmin stepping off (sparse) did not
+converge and fell back to source stepping, which ran past 8 minutes.
+The deck is left on KLU. It is listed second, so its slow corner runs beside
+the array deck's five runs of about 700 s and no longer sets the spec
+phase's length.
+
+34. Bench order and the faults phase
+====================================
+
+At d1b4498 the deep-sleep decks were listed last and started after ten
+minutes, and the faults phase was the clamp fault's five full exit runs in
+series. The benches are now listed by their longest run: array,
+sleep_exit_low, sleep_exit_zero, standby, bist_flow, bist_bench,
+read_mismatch, predictor, sleep_entry, access, model, qcrit_ret, qcrit,
+vddp_load, the two short decks, hold, bist_reset and bist_wake. Replaying the per-run
+times of the CI run of d1b4498 made on shared cores (``/usr/bin/time``
+4928 s wall, 15273 s user, read from the run folders' file times) through
+eight workers in list order gives a spec phase of 3141 s in the old order
+and 2907 s in the new, against a bound of 2895 s (the sum over eight). In
+that run the clamp fault took 1494 s, and the next longest fault,
+cap_quarter, 509 s, which now sets the faults phase. This is an estimate
+from one run, not a timed CI run of the new order.
