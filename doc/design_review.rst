@@ -255,3 +255,96 @@ open until it is drawn.
      - CI's CPU time of both commits, measured with ``/usr/bin/time`` on
        clean clones; the critical-charge search now runs one ngspice
        session per struck site (``doc/failures.rst``)
+
+5. Findings of the review of the deep-sleep work
+================================================
+
+The deep-sleep mode as first built was reviewed as a designer reads it: its
+netlists, an exit waveform, a CI run and its per-run times, and one-cell and
+one-device leakage runs. The table below keeps one row for each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 14 24 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - ``make typical`` judges every row of the array bench at tt, where the
+       header dropped 30.24 mV against the 30 mV budget, so a new user's
+       first run read every bit right and still exited 1
+     - a new user's first run fails
+     - HEADER_FIX
+     - ``make typical`` on a fresh clone with an empty HOME; the array
+       bench's ``header_drop_mv`` at every corner in CI
+   * - 22
+     - the deep-sleep decks left out the self-test's supply capacitance
+       and leakage on vddp, so vddp's ramp, the inrush and tWAKE were taken
+       on too light a supply
+     - figures taken on a lighter load than the product's
+     - the self-test on a ramping vddp stalled ngspice once more at the
+       kit's settings; the three decks load vddp with 38 kit decap cells
+       that match its supply capacitance within 2 % at vdd
+     - ``vddp_load`` at every corner in CI prints the self-test's and the
+       stand-in's capacitance and leakage at vdd and at 0.4 V; the three
+       deep-sleep decks at every corner; ``sleep_self_test`` stays in
+       ``signoff/pending``
+   * - 23
+     - the clamp fault lifted the extracted wordlines by 43 to 56 mV,
+       under the 100 mV row, so no slip of the mode was caught, and its
+       five reruns of the full exit deck cost 690 s of CI
+     - the mode unguarded, and CI over its time
+     - a short exit bench and a short hold bench (sleep control, header,
+       row periphery, control drivers, isolation gates and one extracted
+       column); clamp_early aimed at the short exit's excursion row, and a
+       second slip that takes the header gate from the wrong stage, aimed at
+       the short hold current
+     - the faults phase of CI (``clamp_early`` against
+       ``wordline_exit_short``, ``header_stage`` against
+       ``deep_sleep_short_typical``); ``doc/failures.rst``, sections 31
+       and 32
+   * - 24
+     - the cells alone draw about 700 nA at ff_hot and V_RET with the
+       bitlines at 0 V, so no header can bring the macro to its 500 nA
+       budget, and holding the bitlines up moves the current to another
+       supply
+     - a row out of reach for an lv cell
+     - none within this cell; the row stays printed as unmet with its
+       best figure, its ``out_of_reach`` holding three header attempts and
+       the analysis
+     - ``make cell-leakage`` (``doc/retention_leakage.txt``);
+       ``doc/failures.rst``, section 30
+   * - 25
+     - CI took 31 minutes on 8 cores before the macro is drawn, with the
+       deep-sleep decks listed last and the uncaught clamp fault's five
+       exit runs in series
+     - no room for the drawn macro's checks
+     - benches listed longest run first, every mode fault on a short
+       bench; the slow fs_hot exit traced to KLU's reused pivots while the
+       release delay's rhigh carries current, and left on KLU because the
+       sparse solver's operating point costs more at every corner
+     - ``.ci/run`` timed with ``/usr/bin/time`` on clean clones;
+       ``doc/failures.rst``, sections 33 and 34
+   * - 26
+     - the header's gate current and the always-on gates' leakage raised
+       the awake standby current to 2264.9 nA at ff_hot, 9 % under the
+       specification's 2500 nA
+     - the locked ff_hot standby margin halved
+     - STANDBY_FIX
+     - the standby rows at every corner in CI; the standby current by
+       block in the datasheet, from the metered standby and deep-sleep
+       decks
+   * - 27
+     - the access model's sense term was 144 ps short of the same interval
+       in a read at ss_cold, leaving 0.21 points on the locked model row
+     - the locked model row one change from failing
+     - the latch nodes lag the falling bitline through the isolation
+       devices, so the model adds a tracking term from a block run with the
+       cell pulling through the open wordline and a held sense run from the
+       tracked latch split
+     - the model bench at every corner in CI, which prints each model term
+       beside the same interval of the transistor read; known-answer tests
+       of the access equation and the latch split
