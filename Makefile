@@ -8,7 +8,8 @@ CONFIG  := signoff/acacia_latch.toml
 CORNER  ?= tt
 
 SLEEP_DECKS := benches/sleep_entry.sp benches/sleep_exit_zero.sp benches/sleep_exit_low.sp
-GENERATED   := spice/acacia_latch.spice benches/array.sp benches/standby.sp \
+GENERATED   := spice/acacia_latch.spice benches/acacia_latch_metered.spice \
+               benches/array.sp benches/standby.sp \
                benches/read_mismatch.sp cosim/cosim.sp cosim/cosim_short.sp $(SLEEP_DECKS)
 
 .PHONY: all gds test typical sim signoff plot-sleep-exit plot-sense-split crossings qcrit-nocap cosim cosim-short \
@@ -23,7 +24,8 @@ all: $(GENERATED) netlists
 spice/acacia_latch.spice: spice/acacia_latch.py
 	$(PYTHON) spice/acacia_latch.py
 
-benches/array.sp benches/standby.sp &: benches/generate.py
+benches/acacia_latch_metered.spice benches/array.sp benches/standby.sp &: \
+		benches/generate.py spice/acacia_latch.spice
 	$(PYTHON) benches/generate.py
 
 $(SLEEP_DECKS) &: benches/generate_sleep.py benches/generate.py acacia/retention.py

@@ -11,10 +11,10 @@ HERE = pathlib.Path(__file__).parent
 sys.path.insert(0, str(HERE.parent))
 from acacia import nodes, retention  # noqa: E402
 from benches import generate  # noqa: E402
-from benches.generate import (AWAKE, COLUMNS, PRECHARGE_END, ROWS, SAMPLE,  # noqa: E402
-                              SENSE_ON, STANDBY, WORDLINE_OFF, WORDLINE_ON, banner,
-                              checkerboard, macro_pins, macro_supplies, pin_mux, pwl,
-                              sleep_state_ic, title, wrapped)
+from benches.generate import (AWAKE, COLUMNS, METERED, PRECHARGE_END, ROWS,  # noqa: E402
+                              SAMPLE, SENSE_ON, STANDBY, WORDLINE_OFF, WORDLINE_ON,
+                              banner, block_currents, checkerboard, macro_pins,
+                              macro_supplies, pin_mux, pwl, sleep_state_ic, title, wrapped)
 
 V_RET = retention.V_RET
 
@@ -135,6 +135,14 @@ def logic_and_macro():
     out.append("")
     out += wrapped("Xmac", macro_pins() + macro_supplies(vdd="vdd_mac") + ["acacia_latch"])
     return out
+
+
+def metered(lines):
+    """Deck lines with the macro's top level swapped for its metered copy."""
+    include = ".include spice/acacia_latch.spice"
+    if lines.count(include) != 1:
+        raise ValueError("the deck does not include the top level once")
+    return [f".include benches/{METERED}" if line == include else line for line in lines]
 
 
 def cell_checks(at):
@@ -260,7 +268,7 @@ def exit_deck(name, level):
     vdda = f"0 {V_RET:g} {VDDA_UP:g}n {V_RET:g} {VDDA_UP + 10:g}n {{vdd}}"
     out += supplies(vdda)
     out += pins(read_steps(READ_START), [(SLEEP_OFF, 0)], 1)
-    out += logic_and_macro()
+    out += metered(logic_and_macro())
 
     out.append("")
     out.append("* End of a hold that lasts far longer than any run: the cells at V_RET,")
@@ -280,6 +288,10 @@ def exit_deck(name, level):
     out.append(f".meas tran hold_vdd  avg i(Vmac)   from={HOLD_FROM:g}n to={HOLD_TO:g}n")
     out.append(f".meas tran hold_vdda avg i(Vmac_a) from={HOLD_FROM:g}n to={HOLD_TO:g}n")
     out.append(".meas tran sleep_current_na param='1e9 * (hold_vdd + hold_vdda)'")
+    out.append("* the same by block; the gates of pass and done are what the macro's")
+    out.append("* meters leave of its vdd")
+    out += block_currents("xmac", "hold", "Vmac_a", "Vmac",
+                          f"from={HOLD_FROM:g}n to={HOLD_TO:g}n", remainder=True)
     out.append("")
     out.append("* wake; the macro's vdd feeds only the header, the sleep control and")
     out.append("* the isolation gates, so its peak after sleep falls is the header's")
