@@ -4,12 +4,11 @@
 
 .subckt power_header gate vddp vdd
 
-* Two devices in series. The stack halves the off current of one device of
-* the same on resistance, and the header's off current is most of the
-* macro's deep-sleep current on vdd. A single header of 0.30 or 0.50 um
-* would leak less, but ngspice stopped with a time step too small while
-* vddp ramped through it.
-XPA mid  gate vdd vdd sg13_lv_pmos w=300u l=0.13u ng=30   ; 9 ohm each at ss_cold
-XPB vddp gate mid vdd sg13_lv_pmos w=300u l=0.13u ng=30   ; about 20 mV drop in a read
+* One device, a little longer than minimum. Awake, its gate draws tunnelling
+* current in proportion to its area, which a minimum channel keeps smallest
+* for a given drop, while asleep its off current falls with a longer
+* channel. At 0.15 um both stay within the standby budgets. Channels of
+* 0.30 and 0.50 um stopped ngspice while vddp ramped through them.
+XP vddp gate vdd vdd sg13_lv_pmos w=200u l=0.15u ng=20   ; 27 mV drop in a read at tt
 
 .ends power_header
