@@ -515,6 +515,146 @@ same ff_hot deck gave 2238 nA with it (a run outside CI, ``doc/self_test.rst``).
 
 .. image:: plots/standby_states.png
 
+7.1 Current by block
+--------------------
+
+The standby deck and the exit decks include a copy of the top level
+(``benches/acacia_latch_metered.spice``, typed out from
+``spice/acacia_latch.spice`` by ``benches/generate.py``) that places a 0 V
+meter on the supply of the sleep control, of the header and of the isolation
+gates, on the header's gate, on the header's output and on the periphery's
+share of that output. The self-test's share is the header's output less the
+periphery's. The isolation gates of pass and done sit beside the macro. The
+standby deck meters them on their own, while in the exit decks the isolation
+row is what the macro's vdd meter leaves after the sleep control and the
+header. The blocks therefore add up to the deck's total, which is the
+standby row's figure awake and the deep-sleep current asleep.
+
+The table below gives each block's current. Awake is the standby deck with
+every cell at q = 1, the state that sets the row. Asleep is the hold of
+sleep_exit_zero, with vdda at V_RET and vddp, the periphery and the bitlines
+at 0 V, where the exit decks hold the pin multiplexer and two tie cells in
+place of the self-test. Every figure comes from ``signoff sim
+signoff/acacia_latch.toml BENCH --corner C`` at commit de847e8, on the
+extracted columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 14 14 14 14
+
+   * - Block
+     - Supply
+     - Awake, tt (nA)
+     - Awake, ff_hot (nA)
+     - Asleep, tt (nA)
+     - Asleep, ff_hot (nA)
+   * - cells
+     - vdda
+     - 8.94
+     - 162.3
+     - 8.80
+     - 507.8
+   * - periphery (decoder, wordline and control drivers, precharge, write
+       drivers, sense amplifiers)
+     - vddp
+     - 18.39
+     - 1067.8
+     - 2.69
+     - 126.6
+   * - self-test and pin multiplexer
+     - vddp
+     - 29.85
+     - 855.0
+     - 0.72
+     - 39.6
+   * - header gate
+     - vdd
+     - 3.75
+     - 20.85
+     - 0.27
+     - 12.67
+   * - sleep control, with the gates of the wordline clamps
+     - vdd
+     - 0.30
+     - 8.16
+     - 1.08
+     - 6.51
+   * - isolation gates (18)
+     - vdd
+     - 0.21
+     - 10.57
+     - 0.17
+     - 5.90
+   * - total
+     -
+     - 61.44
+     - 2124.7
+     - 13.73
+     - 699.1
+
+Awake, the header's gate current flows from vdd through its gate oxide into
+the sleep control's pull-down. Asleep, the header is off and its off current
+is what vddp draws (the periphery and the logic), while its gate carries a
+fraction of a nanoampere, of either sign. The sleep control drives the gates
+of the 16 wordline clamps, which asleep draw about 1 nA of gate current at
+tt.
+
+The header and the always-on gates were sized with their leakage in the
+trade. A header's gate current grows with its gate area, and a minimum
+channel gives the least area for a given drop, while its off current asleep
+falls with a longer channel. The stack of two 300 um devices of d1b4498 had
+four times the gate area of one device of the same resistance. The header is
+now one device of 200 um and 0.15 um, which drops 27.2 mV in the array
+deck's reads at tt and 20.7 mV at ss_cold against 30 mV (``signoff sim``
+of the array bench, extracted columns). A single device of
+0.13 um with the same drop would draw about a quarter less gate current and
+about 40 % more off current (one-device operating points with the kit's
+corner models), which would put the deep-sleep current at tt near 15.2 nA,
+over its 15 nA. The sleep control's
+devices are of about minimum width, and a PMOS that is off while awake has a
+0.20 um channel, which cuts its off current to about a quarter at ff_hot.
+The clamp gate keeps its 1 um NMOS and 2 um PMOS, because narrower devices
+there left the array deck stopping at ss_cold. The header's gate is pulled up
+by a 1 um device, which turns the header off over several nanoseconds at
+entry, well within tSLP, and pulled down by a 1 um device at exit. The
+isolation gates are of minimum width with 0.20 um PMOS. The table below
+compares the always-on blocks with those of commit d1b4498 on the same decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Block
+     - Awake, ff_hot, d1b4498 (nA)
+     - Awake, ff_hot, now (nA)
+     - Asleep, tt, d1b4498 (nA)
+     - Asleep, tt, now (nA)
+   * - header gate
+     - 57.24
+     - 20.85
+     - 0.18
+     - 0.27
+   * - sleep control
+     - 67.35
+     - 8.16
+     - 1.96
+     - 1.08
+   * - isolation gates (18)
+     - 55.29
+     - 10.57
+     - 1.19
+     - 0.17
+   * - header off current (periphery and logic asleep)
+     -
+     -
+     - 2.15
+     - 3.42
+   * - deck total
+     - 2264.9
+     - 2124.7
+     - 14.33
+     - 13.73
+
 8. Access time
 ==============
 
@@ -801,8 +941,8 @@ check.
 ==============
 
 In deep sleep the cells keep their data on vdda at the retention level
-V_RET, while a PMOS header (``spice/power_header.spice``, two minimum-length
-devices of 300 um in series) cuts vdd from the periphery's supply vddp. The
+V_RET, while a PMOS header (``spice/power_header.spice``, one device of
+200 um and 0.15 um) cuts vdd from the periphery's supply vddp. The
 decoder, the wordline and control drivers, the precharge, write drivers and
 sense amplifiers and the self-test block are on vddp. An NMOS clamp on every
 wordline, with its gate on vdd, turns on as soon as sleep rises, and the

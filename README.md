@@ -168,13 +168,15 @@ The main job builds the netlists and the column's GDS, simulates the whole array
 make typical
 ```
 
-On a fresh clone of commit 4e5c594 with an empty HOME it took 628 s and read every bit right (0 bit errors, least split 623 mV), but it exits with an error: `signoff sim` judges every row of the array bench at the corner that it runs, and the header drop, a row that the sign-off holds at ss_cold alone (23.5 mV there against 30 mV), is 30.24 mV at tt. This is listed in `signoff/pending`.
+On a fresh clone of commit de847e8 with an empty HOME it took 811 s (wall and CPU, one thread, on a machine shared with other runs) and ended with exit 0: 0 bit errors, least split 623 mV and a header drop of 27.2 mV against the 30 mV that the sign-off holds at ss_cold, where the same deck gives 20.7 mV. `signoff sim` judges every row of a bench at the corner that it runs, so the header_drop row, which the sign-off holds at ss_cold alone, is judged at tt here too.
 
 The tests of the project's own measurements run with:
 
 ```
 make test
 ```
+
+On the same fresh clone, right after `make typical`, it passed 446 tests in 8 s.
 
 `make gds` draws the column into `build/gds/column.gds`, `make signoff` runs the whole sign-off of the macro, `make sim BENCH=qcrit CORNER=ff_hot` runs one bench at one corner, `make crossings` runs the block benches at the crossing corners of `doc/crossings.rst`, and `.ci/run` is what CI runs on a clean clone. `make netlists` builds the kit-cell netlists of the self-test and pin multiplexer that the decks hold, `make bist-sequence` and `make bist-reset` run the self-test's testbenches in Icarus, and `make bist-flow` runs it through Yosys and OpenROAD. `make cosim` runs the whole March C- of the self-test through d_cosim and Verilator on the transistor array at tt (about 45 minutes on one core, outside CI), and `make cosim-short` its first element. `make drv` and `make qcrit-vdda` run the two searches that choose V_RET (the data retention voltage over 30 seeds, and the critical charge against vdda) and record them in `doc/retention_drv.txt` and `doc/retention_qcrit.txt`, and `make bist-wake` runs the self-test's wake test in Icarus. `make qcrit-nocap` runs the critical-charge bench on a copy of the cell without its cap_cmim, for the datasheet's comparison, and `python3 doc/plots/plots.py --run build/signoff/acacia_latch` draws the datasheet's plots from a sign-off run. `make plot-sleep-exit` runs the exit from deep sleep with vddp at 0 V (`sleep_exit_zero`) at one corner, reruns its deck with vddp, wl0, ready, sleep and the header current written out, and draws `doc/plots/sleep_exit_tt.png` (for CORNER=tt) with `doc/plots/sleep_exit.py`. `make plot-sense-split` reruns the slowest read of the access bench at ss_cold with sae fired at 17 bitline splits and draws `doc/plots/sense_split_ss_cold.png` with `doc/plots/sense_split.py`. `python3 -m acacia.layout_rules build/gds/column.gds column` prints the margins of two of the kit's rules on the drawn column (the substrate-tie distance LU.b and the space beside wide lines), which CI prints too. The kit's DRC deck, run by signoff, stays the gate for those rules.
 
