@@ -277,7 +277,9 @@ one-device leakage runs. The table below keeps one row for each finding.
        header dropped 30.24 mV against the 30 mV budget, so a new user's
        first run read every bit right and still exited 1
      - a new user's first run fails
-     - HEADER_FIX
+     - the header is one device of 200 um and 0.15 um, which drops 27.2 mV
+       at tt and 20.7 mV at ss_cold in the array deck's reads and keeps the
+       deep-sleep current at tt at 14.0 nA
      - ``make typical`` on a fresh clone with an empty HOME; the array
        bench's ``header_drop_mv`` at every corner in CI
    * - 22
@@ -333,7 +335,12 @@ one-device leakage runs. The table below keeps one row for each finding.
        the awake standby current to 2264.9 nA at ff_hot, 9 % under the
        specification's 2500 nA
      - the locked ff_hot standby margin halved
-     - STANDBY_FIX
+     - one header device with a third of the stack's gate area, a 1 um
+       pull-up on the header's gate, and the sleep control and isolation
+       gates at about minimum width with 0.20 um channels on the PMOS that
+       are off while awake; the always-on blocks draw 39.6 nA at ff_hot
+       awake against 179.9 nA, and the standby deck 2124.7 nA, 15.0 %
+       under the specification's 2500 nA
      - the standby rows at every corner in CI; the standby current by
        block in the datasheet, from the metered standby and deep-sleep
        decks
