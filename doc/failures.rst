@@ -638,3 +638,40 @@ and 2907 s in the new, against a bound of 2895 s (the sum over eight). In
 that run the clamp fault took 1494 s, and the next longest fault,
 cap_quarter, 509 s, which now sets the faults phase. This is an estimate
 from one run, not a timed CI run of the new order.
+
+35. Array deck stopped at ss_cold with the smaller sleep control
+================================================================
+
+With the header as one 200 um device of 0.15 um, minimum-width isolation
+gates and every device of the sleep control shrunk, the array deck at
+ss_cold stopped with ``timestep too small`` at 264.7 ns, naming the inner
+node of the pre_n pin buffer as in section 27, after six singular-matrix
+warnings at the internal node of the release delay's rhigh. The same sizes
+ran through at tt (0 bit errors, header drop 27.20 mV).
+
+Copies of the deck cut at 268 ns were run at ss_cold with one group of
+devices at a time back at its old sizes. With the old isolation gates the
+run stopped at 109.6 ns, with the old header at 264.7 ns, and with the old
+sleep control it went through. Within the sleep control, the old header-gate
+stages stopped at 94.7 ns, the old input and delay inverters at 254.7 ns,
+the old ready inverter at 254.7 ns and its PMOS alone at 94.5 ns, while the
+old clamp gate (NMOS 1 um, PMOS 2 um) went through. Its NMOS alone at 1 um,
+with 0.6 um PMOS of 0.20 um, stopped at 119.6 ns. Every stop falls 4.6 to
+4.7 ns into a read, as the outputs switch, and the stop moves from run to
+run, so the deck sits near the edge of its step control at ss_cold and one
+run says little about the cause.
+
+The clamp gate now keeps its widths (NMOS 1 um, PMOS 2 um) with the PMOS at
+0.20 um, which ran the whole deck at ss_cold (0 bit errors, 20.72 mV) and
+sf_cold (0 bit errors, 22.03 mV). Its PMOS cost 1.1 nA of the ff_hot standby
+current against the narrower gate, which leaves that row at 2124.65 nA
+against the 2125 nA of a 15 % margin.
+
+36. Wordline excursion read as a figure without its prefix
+==========================================================
+
+With the resized sleep control, sleep_exit_low at ss_cold printed a
+wordline excursion of 2.79 mV, and signoff refused the row as a figure that
+seemed not to be in mV (2.8 mV and 2.9 mV had passed before). The figure is
+in mV, so the three deep-sleep benches list ``wl_excursion_mv`` in
+``as_printed`` beside ``isolation_max_mv``.
