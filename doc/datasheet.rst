@@ -224,7 +224,7 @@ The crossings of the passives against the transistors are in section 10.
 ==========
 
 Every figure in this datasheet comes from one CI run, ``.ci/run`` on a
-clean clone of commit 4e5c594, unless its section names another run. That
+clean clone of commit 4352c43, unless its section names another run. That
 run ran ``signoff run signoff/acacia_latch.toml`` at the five corners and
 ``signoff run signoff/column.toml``. The column in every transistor figure is
 its Magic extraction (capacitance only). The row decoder, the wordline and
@@ -284,13 +284,13 @@ where the figure comes from.
      - extracted column
    * - standby_typical
      - at most 200 nA at tt
-     - 70.4 nA
+     - 61.4 nA
      -
      - whole macro with the self-test logic, extracted columns
    * - standby_fast_hot
      - at most 2500 nA at ff_hot
      -
-     - 2265 nA (ff_hot)
+     - 2125 nA (ff_hot)
      - whole macro with the self-test logic, extracted columns
    * - access_time
      - at most 5 ns
@@ -314,8 +314,8 @@ where the figure comes from.
      - extracted column
    * - model_access
      - at most 15 %
-     - 10.64 %
-     - 14.79 % (ss_cold)
+     - 2.35 %
+     - 5.47 % (ss_cold)
      - model, terms from the extracted column
    * - predictor_heavy (stretch)
      - at most 20 %
@@ -375,19 +375,19 @@ slowest sae pin to dout of a read that changes the output lies below the
      - Slowest sae to dout (ns)
    * - tt
      - 623
-     - 0.819
+     - 0.853
    * - ss_cold
-     - 278
+     - 279
      - 1.469
    * - ff_hot
      - 820
-     - 0.522
+     - 0.525
    * - sf_cold
-     - 413
-     - 1.062
+     - 414
+     - 1.069
    * - fs_hot
      - 445
-     - 1.095
+     - 1.104
 
 6. Critical charge
 ==================
@@ -500,12 +500,12 @@ two corners.
      - Every cell q = 1
    * - tt
      - 200 nA
-     - 62.5 nA
-     - 70.4 nA
+     - 53.5 nA
+     - 61.4 nA
    * - ff_hot
      - 2500 nA
-     - 2074 nA
-     - 2265 nA
+     - 1933 nA
+     - 2125 nA
 
 The self-test and pin multiplexer add about 29 nA at tt and 842 nA at ff_hot
 to the macro alone (27.3 nA and 1230 nA in the CI run of commit 031a587). The
@@ -1042,7 +1042,8 @@ of a hold that no transient could reach (vddp, every periphery and logic
 node and both bitlines at 0 V in one deck and at 0.4 V in the other) and
 read one word after ready. The deep-sleep current is the sum of the vdd and
 vdda currents of the macro with the self-test gated, averaged over 80 ns of
-the hold from 0 V.
+the hold from 0 V. vddp carries the stand-in for the self-test's supply
+capacitance of section 16.3.
 
 .. list-table::
    :header-rows: 1
@@ -1057,46 +1058,46 @@ the hold from 0 V.
      - fs_hot
    * - deep-sleep current (nA)
      - 15 at tt, 500 at ff_hot
-     - 14.3
+     - 14.0
      - 0.8
-     - 726.7 (missed)
-     - 5.4
-     - 168.6
+     - 709.1 (missed)
+     - 4.8
+     - 170.5
    * - tWAKE from 0 V / 0.4 V (ns)
      - 50 at ss_cold
-     - 14.7 / 14.7
-     - 23.5 / 23.4
-     - 8.8 / 8.8
-     - 17.9 / 18.0
-     - 12.9 / 12.9
+     - 15.0 / 14.9
+     - 24.5 / 24.4
+     - 8.5 / 8.5
+     - 18.3 / 18.2
+     - 13.1 / 13.1
    * - vddp ramp from 0 V to 0.95 vdd (ns)
      -
-     - 1.25
-     - 1.92
-     - 0.89
-     - 1.62
-     - 1.54
+     - 1.18
+     - 1.76
+     - 0.87
+     - 1.51
+     - 1.44
    * - largest wordline excursion, entry / exit from 0 V / from 0.4 V (mV)
      - 100
-     - 3.8 / 6.5 / 3.8
-     - 2.8 / 4.6 / 2.9
-     - 5.2 / 8.6 / 5.4
-     - 3.7 / 5.5 / 3.3
-     - 3.1 / 4.8 / 3.6
+     - 2.2 / 5.1 / 3.5
+     - 1.8 / 4.4 / 2.7
+     - 2.9 / 6.6 / 4.8
+     - 2.1 / 4.6 / 2.9
+     - 1.8 / 4.3 / 3.1
    * - highest isolated output, exit from 0 V (mV)
      - 50
-     - 0.10
+     - 0.08
+     - 0.03
      - 0.06
-     - 0.16
-     - 0.13
-     - 0.18
+     - 0.04
+     - 0.05
    * - peak header current at exit from 0 V (mA)
      -
+     - 5.69
+     - 3.07
+     - 9.18
+     - 3.83
      - 4.07
-     - 2.13
-     - 6.82
-     - 2.83
-     - 2.84
    * - bit errors at entry, and at exit from 0 V and 0.4 V
      - 0
      - 0
@@ -1114,10 +1115,13 @@ the hold from 0 V.
 
 Every cell of two sleeping columns kept both states at 0.907 V in all 30
 seeds at tt (retention_hold), and the header drop in the array deck's reads
-was 23.5 mV at ss_cold against 30 mV. The cells on vdda draw about 490 nA of
-the deep-sleep current at ff_hot with the bitlines at 0 V, so that row is
-missed and listed in ``signoff/pending``. The exit from 0 V at tt is shown
-below, from ``make plot-sleep-exit`` on the extracted column.
+was 20.7 mV at ss_cold and 27.2 mV at tt against 30 mV. The cells on vdda
+draw 511.9 nA of the deep-sleep current at ff_hot with the bitlines at 0 V,
+so that row is missed and listed in ``signoff/pending`` with its analysis
+(``doc/failures.rst``, section 30). The exit from 0 V at tt is shown below,
+from ``make plot-sleep-exit`` on the extracted column at commit d80d2ff,
+before the header was resized and before vddp carried the self-test's
+load.
 
 .. image:: plots/sleep_exit_tt.png
 
@@ -1193,9 +1197,11 @@ stricter test of the 100 mV excursion row. The hold current is a part of the
 macro's own, so it is held to the macro's budgets of 15 nA at tt and 500 nA
 at ff_hot.
 
-The figures below come from ``signoff sim signoff/acacia_latch.toml BENCH
---corner CORNER`` at each corner on the extracted column. The faults are the
-planted patches of ``tests/faults`` applied to a copy.
+The clean figures below come from the CI run of section 5, on the extracted
+column. The hold bench runs at tt and ff_hot alone, where its rows lie. The
+faults are the planted patches of ``tests/faults`` applied to a copy of
+commit 8c680ce (the sizes of 4352c43), run with ``signoff sim
+signoff/acacia_latch.toml BENCH --corner CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -1210,44 +1216,46 @@ planted patches of ``tests/faults`` applied to a copy.
      - fs_hot
    * - largest wordline excursion at exit from 0 V (mV)
      - 100
-     - 5.3
      - 4.1
-     - 8.3
-     - 4.8
-     - 4.6
+     - 3.7
+     - 6.9
+     - 4.3
+     - 4.4
    * - the same with clamp_early (mV)
      - 100
-     - 183.0
-     - 154.6
-     - 166.1
-     - 184.8
-     - 167.4
+     - 105.4
+     - 170.4
+     - 36.5
+     - 131.3
+     - 90.7
    * - tWAKE (ns)
      -
-     - 14.8
-     - 23.4
-     - 8.8
-     - 17.9
-     - 12.7
+     - 14.7
+     - 24.4
+     - 8.3
+     - 18.2
+     - 13.0
    * - deep-sleep current, always-on parts and one column (nA)
      - 15 at tt, 500 at ff_hot
-     - 4.98
-     - 0.32
-     - 208.1
-     - 2.77
-     - 19.1
+     - 4.08
+     -
+     - 181.7
+     -
+     -
    * - the same with header_stage (nA)
      - 15 at tt
-     - 28.5
+     - 19.7
      -
-     - 389.4
+     - 267.0
      -
      -
 
-The always-on parts draw 4.44 nA of the 4.98 nA at tt and 177.3 nA of the
-208.1 nA at ff_hot, almost all of it the header's off current with vddp near
+The always-on parts draw 3.55 nA of the 4.08 nA at tt and 151.6 nA of the
+181.7 nA at ff_hot, almost all of it the header's off current with vddp near
 0 V. With header_stage the header stays on, vddp sits at vdd and the
-periphery leaks through it.
+periphery leaks through it. clamp_early fails its row at tt, ss_cold and
+sf_cold, where the wordline drivers pull up longest during vddp's ramp, and
+stays under 100 mV at ff_hot and fs_hot.
 
 17. Unmet figures
 =================
@@ -1260,13 +1268,17 @@ cell holds. The straight dividing line no longer follows the true boundary
 that far (1.66 V) from the metastable point.
 
 Of the deep-sleep mode's own rows, the deep-sleep current at ff_hot is
-missed, 726.7 nA against 500 nA, because the cells on vdda at V_RET with the
-bitlines at 0 V draw about 490 nA. Meeting it needs less leakage in the
-bitcell's minimum-length devices or bitlines held up during the hold, and
-the bitcell is shared by every other row, so it was not changed. The planted
-fault that releases the clamps with sleep lifts the wordlines of the full
-exit decks by 43 mV to 56 mV only, under their 100 mV rows, and is caught
-by the short exit bench of section 16.4 instead. The deep-sleep decks hold
-the pin multiplexer but not the synthesised self-test, whose run on a
-ramping vddp stalled ngspice, and CI's CPU time grew by more than the 10 %
-allowed. Each is listed in ``signoff/pending`` with its figure.
+missed, 709.1 nA against 500 nA. The cells on vdda draw 511.9 nA of it in
+the hold, and one cell in each state at V_RET draws 5.48 nA at ff and 70 C
+whether the bitlines sit at 0 V or are held at vdda, so the 256 cells alone
+exceed the budget (``make cell-leakage``, ``doc/retention_leakage.txt``). In
+this kit a longer lv NMOS leaks more, so only a bitcell of other devices
+could meet the row, and that would be a new design with its own rows. The
+row carries this analysis and the header attempts in its ``out_of_reach``.
+The planted fault that releases the clamps with sleep lifts the wordlines
+of the full exit decks by 43 mV to 56 mV only, under their 100 mV rows, and
+is caught by the short exit bench of section 16.4 instead. The deep-sleep
+decks hold the pin multiplexer and a stand-in for the self-test's supply
+capacitance, because ngspice stalls when the synthesised self-test powers
+up from 0 V, and CI took 28.9 minutes on 8 cores against an aim of 25.
+Each is listed in ``signoff/pending`` with its figure.

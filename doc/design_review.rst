@@ -324,12 +324,15 @@ one-device leakage runs. The table below keeps one row for each finding.
        deep-sleep decks listed last and the uncaught clamp fault's five
        exit runs in series
      - no room for the drawn macro's checks
-     - benches listed longest run first, every mode fault on a short
-       bench; the slow fs_hot exit traced to KLU's reused pivots while the
-       release delay's rhigh carries current, and left on KLU because the
-       sparse solver's operating point costs more at every corner
-     - ``.ci/run`` timed with ``/usr/bin/time`` on clean clones;
-       ``doc/failures.rst``, sections 33 and 34
+     - every mode fault on a short bench, which brought the faults phase
+       from 694 s to 245 s; the slow fs_hot exit traced to KLU's reused
+       pivots while the release delay's rhigh carries current, and left on
+       KLU because the sparse solver's operating point costs more at every
+       corner; the benches listed longest run first, which ``signoff run``
+       does not follow, since it starts them in the order of the rows
+     - open: ``.ci/run`` on a clean clone of 4352c43 took 1736 s on 8 cores,
+       over the aim of 25 minutes, and stands in ``signoff/pending``;
+       ``doc/failures.rst``, sections 33, 34 and 37
    * - 26
      - the header's gate current and the always-on gates' leakage raised
        the awake standby current to 2264.9 nA at ff_hot, 9 % under the

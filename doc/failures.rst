@@ -675,3 +675,18 @@ wordline excursion of 2.79 mV, and signoff refused the row as a figure that
 seemed not to be in mV (2.8 mV and 2.9 mV had passed before). The figure is
 in mV, so the three deep-sleep benches list ``wl_excursion_mv`` in
 ``as_printed`` beside ``isolation_max_mv``.
+
+37. Benches start in the order of the rows
+==========================================
+
+The CI run of commit 4352c43 took 1736 s on 8 cores, over the aim of 25
+minutes, with a spec phase of 1441 s. The run folders' creation times show
+that ``signoff run`` started the benches in the order in which the rows name
+them, the locked rows of ``signoff/acacia_latch.limits.toml`` first (array,
+qcrit, standby, access, read_mismatch, model, predictor and the self-test's
+benches), and the project's own rows after them, so the order of the
+``[[bench]]`` entries of section 34 changed nothing. The deep-sleep decks
+therefore started at 979 s, when the first of the five array runs ended
+(1007 s to 1083 s of analysis each), and sleep_exit_zero took 193 s to 381 s
+a corner. The locked rows' order cannot be changed here, so the lever left
+is the cost of the runs themselves.
