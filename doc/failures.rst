@@ -690,3 +690,22 @@ therefore started at 979 s, when the first of the five array runs ended
 (1007 s to 1083 s of analysis each), and sleep_exit_zero took 193 s to 381 s
 a corner. The locked rows' order cannot be changed here, so the lever left
 is the cost of the runs themselves.
+
+38. Meters in the top level slow the exit deck
+==============================================
+
+In the CI run of 4352c43 sleep_exit_zero took 193 s to 381 s a corner,
+against 116 s to 173 s for d1b4498 on the same machine. Its run folder at tt
+was copied and rerun with ``.options acct`` in three forms, at nice 19 on
+shared cores. As run in CI it took 7737 transient iterations for 509 time
+points. Without the 38 decap cells that stand in for the self-test it took
+7668 for 510, so the stand-in costs nothing. With the plain top level of
+``spice/acacia_latch.spice`` in place of the metered copy it took 2751 for
+359. The 0 V meters on the always-on blocks and on vddp therefore nearly
+triple the Newton iterations under KLU, which reuses its first pivots
+(section 33). The meters are kept, because the datasheet's current by block
+is taken from them. Moving that split into a run of its own outside CI, and
+running the exit decks on the plain top level, would save several hundred
+CPU-seconds a CI run. By an estimate from the run folders' times that
+would shorten the spec phase by about two minutes, not enough for the
+25-minute aim, since the five array runs alone take 1007 s to 1083 s.
