@@ -325,7 +325,7 @@ one-device leakage runs. The table below keeps one row for each finding.
        exit runs in series
      - no room for the drawn macro's checks
      - every mode fault on a short bench, which brought the faults phase
-       from 694 s to 245 s; the slow fs_hot exit traced to KLU's reused
+       from 1190 s (d1b4498) to 245 s on one machine; the slow fs_hot exit traced to KLU's reused
        pivots while the release delay's rhigh carries current, and left on
        KLU because the sparse solver's operating point costs more at every
        corner; the benches listed longest run first, which ``signoff run``
