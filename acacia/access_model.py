@@ -182,17 +182,7 @@ def sense_deck(preamble, vdd, row, data, flat, title, split=DV_SENSE):
             f".ic v({column.sense('dout_n')})={vdd - lat:g} v(dout)={lat:g}",
             ""]
 
-    vectors = " ".join(sense_columns(flat))
-    out += ["* analysis",
-            f".save {vectors}",
-            f".tran {STEP:.0e} {stop:.4e} 0 {STEP:.0e}",
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "run",
-            f"wrdata {title}.txt {vectors}",
-            ".endc",
-            ".end"]
+    out += analysis(sense_columns(flat), stop, title)
     return "\n".join(out) + "\n"
 
 
@@ -212,10 +202,17 @@ def tracking_deck(preamble, vdd, row, data, flat, title):
             f".ic v({column.sense('lat')})={lat:g} v({column.sense('lat_n')})={vdd - lat:g}",
             ""]
 
-    vectors = " ".join(tracking_columns(flat))
-    out += ["* analysis",
+    out += analysis(tracking_columns(flat), TRACK_SPAN, title)
+    return "\n".join(out) + "\n"
+
+
+def analysis(vectors, stop, title):
+    """Transient to stop at steps of STEP at most, with vectors written to
+    title.txt."""
+    vectors = " ".join(vectors)
+    return ["* analysis",
             f".save {vectors}",
-            f".tran {STEP:.0e} {TRACK_SPAN:.4e} 0 {STEP:.0e}",
+            f".tran {STEP:.0e} {stop:.4e} 0 {STEP:.0e}",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -223,7 +220,6 @@ def tracking_deck(preamble, vdd, row, data, flat, title):
             f"wrdata {title}.txt {vectors}",
             ".endc",
             ".end"]
-    return "\n".join(out) + "\n"
 
 
 def latch_nodes(flat):
