@@ -7,10 +7,11 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/acacia_latch.toml
 CORNER  ?= tt
 
-SLEEP_DECKS := benches/sleep_entry.sp benches/sleep_exit_zero.sp benches/sleep_exit_low.sp
+SLEEP_DECKS := benches/sleep_entry.sp benches/sleep_exit_zero.sp benches/sleep_exit_low.sp \
+               benches/sleep_exit_blocks.sp benches/vddp_load.sp
 SHORT_DECKS := benches/sleep_exit_short.sp benches/sleep_hold_short.sp
 GENERATED   := spice/acacia_latch.spice benches/acacia_latch_metered.spice \
-               benches/array.sp benches/standby.sp \
+               benches/array.sp benches/standby.sp benches/standby_blocks.sp \
                benches/read_mismatch.sp cosim/cosim.sp cosim/cosim_short.sp $(SLEEP_DECKS) \
                $(SHORT_DECKS)
 
@@ -26,7 +27,7 @@ all: $(GENERATED) netlists
 spice/acacia_latch.spice: spice/acacia_latch.py
 	$(PYTHON) spice/acacia_latch.py
 
-benches/acacia_latch_metered.spice benches/array.sp benches/standby.sp &: \
+benches/acacia_latch_metered.spice benches/array.sp benches/standby.sp benches/standby_blocks.sp &: \
 		benches/generate.py spice/acacia_latch.spice
 	$(PYTHON) benches/generate.py
 
@@ -232,7 +233,7 @@ NOTHING        :=
 COMMA          := ,
 CORNER_LIST    := $(subst $(NOTHING) $(NOTHING),$(COMMA),$(CORNERS))
 
-.PHONY: drv qcrit-vdda cell-leakage
+.PHONY: drv qcrit-vdda cell-leakage current-blocks
 
 all: benches/hold.sp benches/drv.sp
 
@@ -305,3 +306,24 @@ cell-leakage: all
 	        tr ',' '\n' | sed 's/^ //' >> $(RETENTION_OUT)/leakage.log || status=1; done; \
 	echo "finished: $$(date -u)" >> $(RETENTION_OUT)/leakage.log; \
 	cp $(RETENTION_OUT)/leakage.log doc/retention_leakage.txt; cat doc/retention_leakage.txt; exit $$status
+
+# Current by block, awake (standby_blocks) and in the hold of an exit from
+# vddp at 0 V (sleep_exit_blocks), at tt and ff_hot on the extracted
+# columns. The record keeps each run's command, exit code and figures.
+BLOCK_BENCHES := standby_blocks sleep_exit_blocks
+
+current-blocks: all gds
+	mkdir -p $(RETENTION_OUT)
+	{ echo "command: make current-blocks"; echo "started: $$(date -u)"; } > $(RETENTION_OUT)/blocks.log
+	status=0; for bench in $(BLOCK_BENCHES); do for corner in $(LEAKAGE_CORNERS); do \
+	    echo "run: $(SIGNOFF) sim $(RETENTION) $$bench --corner $$corner" >> $(RETENTION_OUT)/blocks.log; \
+	    code=0; $(SIGNOFF) sim $(RETENTION) $$bench --corner $$corner \
+	        --out $(RETENTION_OUT)/$$bench-$$corner > $(RETENTION_OUT)/$$bench-$$corner.log 2>&1 \
+	        || code=$$?; \
+	    echo "exit: $$code at $$corner" >> $(RETENTION_OUT)/blocks.log; \
+	    [ $$code = 0 ] || status=1; \
+	    grep -E '^(idd_[a-z0-9_]*|sleep_current_na|[a-z_]+_(q0|q1|hold)_na) +=' \
+	        $(RETENTION_OUT)/$$bench-$$corner/spec/$$bench/$$corner/run.log | \
+	        awk '{ print $$1 "=" $$3 }' >> $(RETENTION_OUT)/blocks.log || status=1; done; done; \
+	echo "finished: $$(date -u)" >> $(RETENTION_OUT)/blocks.log; \
+	cp $(RETENTION_OUT)/blocks.log doc/current_blocks.txt; cat doc/current_blocks.txt; exit $$status

@@ -99,15 +99,17 @@ def wrapped(first, words):
     return lines + [line]
 
 
-def transient(count, ceiling=None, uic=False):
+def transient(count, ceiling=None, uic=False, method=None):
     """Run through count operations and the sample after the last. The step
     is left to the error control at reltol 1e-3, which keeps the bitline
     splits within a few mV of a 50 ps ceiling at a fraction of the cost.
     ceiling, in ns, caps the step where the error control alone stalls.
-    uic starts from the .ic state without an operating point."""
+    uic starts from the .ic state without an operating point, and method
+    replaces the integration method of the header."""
     stop = count * PERIOD + PHASE
     tail = f" 0 {ceiling:g}n" if ceiling else ""
-    return [".options reltol=1e-3", f".tran 1n {stop:g}n{tail}" + (" uic" if uic else "")]
+    options = ".options reltol=1e-3" + (f" method={method}" if method else "")
+    return [options, f".tran 1n {stop:g}n{tail}" + (" uic" if uic else "")]
 
 
 def cell_ic(instance, row, column, value, vdd="{vdd}"):
@@ -338,7 +340,10 @@ def array_deck():
     out.append("* The transient starts from the .ic state without an operating point,")
     out.append("* whose gmin stepping with 512 .ic nodes took a tenth of the run; the")
     out.append("* first read comes 80 ns later (doc/failures.rst, section 11).")
-    analysis = transient(len(ops), uic=True)
+    out.append("* The trapezoidal rule took 18 % fewer Newton iterations than gear. Against")
+    out.append("* a reltol 1e-4 run at tt it reads the header drop 1.4 mV high, on the")
+    out.append("* safe side, and the least split 23 mV low (doc/failures.rst, section 39).")
+    analysis = transient(len(ops), uic=True, method="trap")
     out += analysis[:-1]
     out.append("* A 1 Tohm shunt on every node, 1 pA at 1 V, keeps the step control")
     out.append("* from collapsing at tt (doc/failures.rst, section 27).")
@@ -410,9 +415,14 @@ def array_deck():
 # Standby deck
 # ============================================================================
 
-def standby_deck():
-    out = banner("standby.sp", "macro and self-test standby current, both stored states")
-    out[0:0] = ["acacia_latch standby: every cell at q = 0, and every cell at q = 1"]
+def standby_deck(metered=False):
+    """The standby deck of the row on the plain top level, or with metered
+    its copy on the metered top level with the current by block."""
+    name = "standby_blocks.sp" if metered else "standby.sp"
+    text = "standby current by block, both stored states" if metered else \
+        "macro and self-test standby current, both stored states"
+    out = banner(name, text)
+    out[0:0] = [f"acacia_latch {name[:-3]}: every cell at q = 0, and every cell at q = 1"]
 
     out += title("Supplies")
     out.append("* Each macro has its own meters on vdd and vdda. The self-test and pin")
@@ -455,8 +465,11 @@ def standby_deck():
         out.append("")
 
     out += title("Macros")
-    out.append("* the top level with meters on its blocks")
-    out.append(f".include benches/{METERED}")
+    if metered:
+        out.append("* the top level with meters on its blocks")
+        out.append(f".include benches/{METERED}")
+    else:
+        out.append(".include spice/acacia_latch.spice")
     out.append("")
     for copy, supply in (("zero", "0"), ("one", "1")):
         names = macro_pins(f"{copy}_")
@@ -488,11 +501,12 @@ def standby_deck():
     out.append(".meas tran idd_q0_na param='1e9 * i_zero'")
     out.append(".meas tran idd_q1_na param='1e9 * i_one'")
     out.append(".meas tran idd_na param='max(idd_q0_na, idd_q1_na)'")
-    out.append("")
-    out.append("* the same currents by block, which add up to each state's total")
-    for copy, state, meter in (("zero", "q0", "Vzero"), ("one", "q1", "Vone")):
-        out += block_currents(f"xmac_{copy}", state, f"{meter}_a", f"{meter}_o",
-                              "from=1u to=2u")
+    if metered:
+        out.append("")
+        out.append("* the same currents by block, which add up to each state's total")
+        for copy, state, meter in (("zero", "q0", "Vzero"), ("one", "q1", "Vone")):
+            out += block_currents(f"xmac_{copy}", state, f"{meter}_a", f"{meter}_o",
+                                  "from=1u to=2u")
     out += ["", ".end", ""]
     return "\n".join(out)
 
@@ -529,3 +543,4 @@ if __name__ == "__main__":
     (HERE / METERED).write_text(metered_macro(TOP.read_text()))
     (HERE / "array.sp").write_text(array_deck())
     (HERE / "standby.sp").write_text(standby_deck())
+    (HERE / "standby_blocks.sp").write_text(standby_deck(metered=True))

@@ -122,9 +122,12 @@ def deck():
 
     out += title("Analysis")
     out.append(".save v(dout) " + " ".join(f"v(qqb{row})" for row in range(ROWS)))
-    # Two of 30 seeds stopped with a step too small at a pin buffer's inner
-    # node when the step was left to the error control, so it is capped.
-    out += transient(len(operations()), ceiling=0.1)
+    # With gear, two of 30 seeds stopped with a step too small at a pin
+    # buffer's inner node unless the step was capped at 0.1 ns. The
+    # trapezoidal rule runs every seed with no cap in a quarter fewer
+    # Newton iterations (doc/failures.rst, section 39).
+    out.append("* trapezoidal rule, with the step left to the error control")
+    out += transient(len(operations()), method="trap")
 
     out += title("Measures")
     out.append("* cell pair differences as nodes, because ngspice caps par() at 99 calls")

@@ -281,14 +281,17 @@ def read_steps(start):
     return steps
 
 
-def exit_deck(name, level):
+def exit_deck(name, level, metered_top=False):
+    """An exit deck on the plain top level, or with metered_top on the
+    metered copy with the deep-sleep current by block. The meters nearly
+    triple the Newton iterations, so the rows run on the plain one."""
     out = [f"acacia_latch {name}: exit from deep sleep with vddp at {level:g} V, one read"]
     out += banner(f"{name}.sp", f"deep-sleep exit from {level:g} V and one read", SCRIPT)
 
     vdda = f"0 {V_RET:g} {VDDA_UP:g}n {V_RET:g} {VDDA_UP + 10:g}n {{vdd}}"
     out += supplies(vdda)
     out += pins(read_steps(READ_START), [(SLEEP_OFF, 0)], 1)
-    out += metered(logic_and_macro())
+    out += metered(logic_and_macro()) if metered_top else logic_and_macro()
 
     out.append("")
     out.append("* End of a hold that lasts far longer than any run: the cells at V_RET,")
@@ -300,7 +303,14 @@ def exit_deck(name, level):
         out.append(f".ic v(xmac.bl{column})={level:g} v(xmac.blb{column})={level:g}")
 
     out += title("Analysis")
-    out.append(".options reltol=1e-3")
+    if metered_top:
+        out.append("* With the meters, the trapezoidal rule stopped at tt with a time step")
+        out.append("* too small at the inner node of the pre_n pin buffer.")
+        out.append(".options reltol=1e-3")
+    else:
+        out.append("* The trapezoidal rule took half the transient iterations of gear here,")
+        out.append("* and its tWAKE and header peak lie as close to a reltol 1e-4 run.")
+        out.append(".options reltol=1e-3 method=trap")
     out.append(f".tran 1n {EXIT_STOP:g}n")
 
     out += title("Measures")
@@ -308,10 +318,11 @@ def exit_deck(name, level):
     out.append(f".meas tran hold_vdd  avg i(Vmac)   from={HOLD_FROM:g}n to={HOLD_TO:g}n")
     out.append(f".meas tran hold_vdda avg i(Vmac_a) from={HOLD_FROM:g}n to={HOLD_TO:g}n")
     out.append(".meas tran sleep_current_na param='1e9 * (hold_vdd + hold_vdda)'")
-    out.append("* the same by block; the gates of pass and done are what the macro's")
-    out.append("* meters leave of its vdd")
-    out += block_currents("xmac", "hold", "Vmac_a", "Vmac",
-                          f"from={HOLD_FROM:g}n to={HOLD_TO:g}n", remainder=True)
+    if metered_top:
+        out.append("* the same by block; the gates of pass and done are what the macro's")
+        out.append("* meters leave of its vdd")
+        out += block_currents("xmac", "hold", "Vmac_a", "Vmac",
+                              f"from={HOLD_FROM:g}n to={HOLD_TO:g}n", remainder=True)
     out.append("")
     out.append("* wake; the macro's vdd feeds only the header, the sleep control and")
     out.append("* the isolation gates, so its peak after sleep falls is the header's")
@@ -394,6 +405,8 @@ def decks():
     found = {"sleep_entry.sp": entry_deck(), "vddp_load.sp": load_deck()}
     for name, level in STARTS.items():
         found[f"{name}.sp"] = exit_deck(name, level)
+    found["sleep_exit_blocks.sp"] = exit_deck("sleep_exit_blocks", STARTS["sleep_exit_zero"],
+                                              metered_top=True)
     return found
 
 

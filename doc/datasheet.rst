@@ -518,25 +518,29 @@ same ff_hot deck gave 2238 nA with it (a run outside CI, ``doc/self_test.rst``).
 7.1 Current by block
 --------------------
 
-The standby deck and the exit decks include a copy of the top level
-(``benches/acacia_latch_metered.spice``, typed out from
-``spice/acacia_latch.spice`` by ``benches/generate.py``) that places a 0 V
-meter on the supply of the sleep control, of the header and of the isolation
-gates, on the header's gate, on the header's output and on the periphery's
-share of that output. The self-test's share is the header's output less the
-periphery's. The isolation gates of pass and done sit beside the macro. The
-standby deck meters them on their own, while in the exit decks the isolation
-row is what the macro's vdd meter leaves after the sleep control and the
-header. The blocks therefore add up to the deck's total, which is the
-standby row's figure awake and the deep-sleep current asleep.
+Copies of the standby deck and of the exit deck from vddp at 0 V
+(``benches/standby_blocks.sp`` and ``benches/sleep_exit_blocks.sp``) include
+a copy of the top level (``benches/acacia_latch_metered.spice``, typed out
+from ``spice/acacia_latch.spice`` by ``benches/generate.py``) that places a
+0 V meter on the supply of the sleep control, of the header and of the
+isolation gates, on the header's gate, on the header's output and on the
+periphery's share of that output. The self-test's share is the header's
+output less the periphery's. The isolation gates of pass and done sit beside
+the macro. The standby copy meters them on their own, while in the exit copy
+the isolation row is what the macro's vdd meter leaves after the sleep
+control and the header. The blocks therefore add up to the deck's total,
+which is the standby row's figure awake and the deep-sleep current asleep.
+The rows' own decks hold the plain top level, because the meters nearly
+triple the exit deck's Newton iterations (``doc/failures.rst``, sections 38
+and 39), and ``make current-blocks`` runs the two copies outside CI.
 
 The table below gives each block's current. Awake is the standby deck with
-every cell at q = 1, the state that sets the row. Asleep is the hold of
-sleep_exit_zero, with vdda at V_RET and vddp, the periphery and the bitlines
-at 0 V, where the exit decks hold the pin multiplexer and two tie cells in
-place of the self-test. Every figure comes from ``signoff sim
-signoff/acacia_latch.toml BENCH --corner C`` at commit de847e8, on the
-extracted columns.
+every cell at q = 1, the state that sets the row. Asleep is the hold of the
+exit from vddp at 0 V, with vdda at V_RET and vddp, the periphery and the
+bitlines at 0 V, where the exit decks hold the pin multiplexer, two tie
+cells and the 38 decap cells of section 16.3 in place of the self-test. Every
+figure comes from the run of ``make current-blocks`` on 2026-12-26 that
+``doc/current_blocks.txt`` records, on the extracted columns.
 
 .. list-table::
    :header-rows: 1
@@ -552,45 +556,45 @@ extracted columns.
      - vdda
      - 8.94
      - 162.3
-     - 8.80
-     - 507.8
+     - 8.85
+     - 511.9
    * - periphery (decoder, wordline and control drivers, precharge, write
        drivers, sense amplifiers)
      - vddp
      - 18.39
      - 1067.8
-     - 2.69
-     - 126.6
+     - 1.58
+     - 86.2
    * - self-test and pin multiplexer
      - vddp
      - 29.85
      - 855.0
-     - 0.72
-     - 39.6
+     - 2.06
+     - 85.7
    * - header gate
      - vdd
      - 3.75
      - 20.85
-     - 0.27
-     - 12.67
+     - 0.12
+     - 9.19
    * - sleep control, with the gates of the wordline clamps
      - vdd
      - 0.30
      - 8.16
-     - 1.08
-     - 6.51
+     - 1.23
+     - 10.00
    * - isolation gates (18)
      - vdd
      - 0.21
      - 10.57
-     - 0.17
-     - 5.90
+     - 0.18
+     - 6.22
    * - total
      -
      - 61.44
      - 2124.7
-     - 13.73
-     - 699.1
+     - 14.01
+     - 709.1
 
 Awake, the header's gate current flows from vdd through its gate oxide into
 the sleep control's pull-down. Asleep, the header is off and its off current

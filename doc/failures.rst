@@ -709,3 +709,105 @@ running the exit decks on the plain top level, would save several hundred
 CPU-seconds a CI run. By an estimate from the run folders' times that
 would shorten the spec phase by about two minutes, not enough for the
 25-minute aim, since the five array runs alone take 1007 s to 1083 s.
+
+39. CI over 25 minutes: the cost of the decks themselves
+========================================================
+
+The run folders of the CI run of 7d4b4e1 show a spec phase bound by CPU
+time: the five array runs held five cores for 1100 s to 1245 s while the
+other three ran the locked benches, and the deep-sleep decks filled all
+eight after that. A list schedule of the run's own durations on eight
+cores gave 1615 s against the 1620 s measured, so only a cheaper deck
+shortens the phase. Each lever below was tried on copies of that run's
+folders with ``.options acct`` (a few runs side by side), or with ``signoff
+sim`` on the working tree, and is judged against a run of the same deck at
+reltol 1e-4 in place of 1e-3.
+
+The array deck at tt (Newton iterations, time points, figures):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 14 14 16
+
+   * - Settings
+     - Iterations
+     - Points
+     - Header drop (mV)
+     - Least split (mV)
+     - Slowest sae to dout (ns)
+   * - gear, reltol 1e-4 (reference)
+     - 64463
+     - 16711
+     - 27.01
+     - 643.0
+     - 0.836
+   * - gear (as in CI before)
+     - 28542
+     - 6146
+     - 27.20
+     - 623.5
+     - 0.853
+   * - trapezoidal (taken)
+     - 23296
+     - 4699
+     - 28.45
+     - 620.3
+     - 0.895
+   * - trapezoidal, chgtol 3e-14
+     - 18523
+     - 3290
+     - 28.07
+     - 578.5
+     - 0.890
+   * - trapezoidal, chgtol 2e-14
+     - 19502
+     - 3723
+     - 25.38
+     - 609.4
+     - 0.811
+   * - gear, chgtol 1e-13
+     - 18655
+     - 3222
+     - 24.20
+     - 574.9
+     - 0.575
+
+The trapezoidal rule was taken: 18 % fewer iterations, no bit error, and a
+header drop 1.4 mV above the reference, on the safe side. Raising chgtol cut
+a third of the iterations but moved the least split by 34 mV to 68 mV, read
+the header drop up to 2.8 mV low in one case, and with gear at 3e-14 the run
+stopped with a time step too small at 84 ns at the inner node of the pre_n
+pin buffer, so it was not taken. With the trapezoidal rule the deck ran
+whole at the other four corners (``signoff sim signoff/acacia_latch.toml
+array --corner C``) with no bit error and header drops of 21.40 mV
+(ss_cold), 33.54 mV (ff_hot), 22.75 mV (sf_cold) and 24.37 mV (fs_hot),
+against 20.72, 33.09, 22.03 and 24.09 mV with gear in the CI run.
+
+The exit decks now run on the plain top level (section 38), and the split
+by block moved to ``make current-blocks`` outside CI, on metered copies of
+the standby deck and of the exit from vddp at 0 V. On the plain
+sleep_exit_zero at tt, the trapezoidal rule took 1415 iterations against
+2930 with gear and 7724 at reltol 1e-4. It gave tWAKE 14.70 ns, a header peak
+of 5.34 mA and a deep-sleep current of 14.012 nA, against 14.83 ns, 5.69 mA
+and 14.013 nA with gear and 14.98 ns, 5.50 mA and 14.013 nA in the
+reference. Both exit decks then ran at all five corners with every row as
+before. On the metered copy, the trapezoidal rule stopped at tt with a time
+step too small at 121 ns, in the read after ready, at the inner node of the
+pre_n pin buffer, so that copy keeps gear. About half of each exit run is its operating point, which ends in
+dynamic gmin stepping after a singular matrix at the sense amplifier's
+inner node; gminsteps of 3 and 10, source stepping (which failed), the
+sparse solver (2.3 times slower), noopiter, pivtol and rshunt of 1e13 and
+1e15 ohm were tried on it and none was faster by more than a tenth.
+
+The read_mismatch deck capped its step at 0.1 ns because two seeds stopped
+with gear (section 7). With the trapezoidal rule and no cap, those seeds
+(8 and 10) ran through, seed 18 took 12956 iterations against 16638, and
+its least split was 991.9 mV against 988.8 mV with gear and 990.1 mV in the
+reference. All 30 seeds at tt then gave 0 read errors and a least split of
+991.89 mV (``signoff sim ... read_mismatch --corner tt``). The trapezoidal
+rule was not taken for the entry deck, where it lifted an isolated output
+to 7.3 mV by ringing, nor for the standby deck, where it saved a tenth of
+the iterations and moved the current by 0.03 nA.
+
+The configurations now run side by side in ``.ci/run``, so the column's
+sign-off no longer waits for the macro's.

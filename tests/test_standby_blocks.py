@@ -163,9 +163,8 @@ def test_unknown_element_fails():
 
 def test_decks_read_meters_of_their_macros():
     meters = {name.lower() for name, _, _ in generate.METERS}
-    for deck, instances in (("standby.sp", {"xmac_zero", "xmac_one"}),
-                            ("sleep_exit_zero.sp", {"xmac"}),
-                            ("sleep_exit_low.sp", {"xmac"})):
+    for deck, instances in (("standby_blocks.sp", {"xmac_zero", "xmac_one"}),
+                            ("sleep_exit_blocks.sp", {"xmac"})):
         text = (ROOT / "benches" / deck).read_text()
         assert f".include benches/{generate.METERED}" in text, deck
         assert ".include spice/acacia_latch.spice" not in text, deck
@@ -174,3 +173,28 @@ def test_decks_read_meters_of_their_macros():
         assert {meter for _, meter in used} == meters, deck
         for figure in FIGURES:
             assert re.search(rf"^\.meas tran {figure}_\w+_na param=", text, re.M), deck
+
+
+def test_row_decks_hold_the_plain_top_level():
+    """The rows' decks run without meters, which nearly triple the exit
+    decks' Newton iterations; each differs from its metered copy only in
+    its name, the top level it includes and the block measures."""
+    for deck, blocks in (("standby.sp", "standby_blocks.sp"),
+                         ("sleep_exit_zero.sp", "sleep_exit_blocks.sp")):
+        text = (ROOT / "benches" / deck).read_text()
+        assert ".include spice/acacia_latch.spice" in text, deck
+        assert generate.METERED not in text, deck
+        assert not re.search(r"i\(v\.\w+\.vm_", text), deck
+        # the analysis options may differ, the circuit and its states not
+        plain = [line for line in text.splitlines()
+                 if not line.startswith(("*", ".options"))]
+        metered = (ROOT / "benches" / blocks).read_text().splitlines()
+        metered = [line for line in metered if not line.startswith(("*", ".options"))]
+        name = deck[:-3]
+        metered = [line.replace(blocks[:-3], name).replace(
+            f".include benches/{generate.METERED}", ".include spice/acacia_latch.spice")
+            for line in metered]
+        extra = [line for line in metered if line not in plain]
+        assert extra and all(re.match(r"\.meas tran \w+ (avg i\(|param=)", line)
+                             for line in extra), deck
+        assert [line for line in plain if line not in metered] == [], deck

@@ -180,7 +180,7 @@ make test
 
 On the same fresh clone, right after `make typical`, it passed 446 tests in 8 s.
 
-`make gds` draws the column into `build/gds/column.gds`, `make signoff` runs the whole sign-off of the macro, `make sim BENCH=qcrit CORNER=ff_hot` runs one bench at one corner, `make crossings` runs the block benches at the crossing corners of `doc/crossings.rst`, and `.ci/run` is what CI runs on a clean clone. `make netlists` builds the kit-cell netlists of the self-test and pin multiplexer that the decks hold, `make bist-sequence` and `make bist-reset` run the self-test's testbenches in Icarus, and `make bist-flow` runs it through Yosys and OpenROAD. `make cosim` runs the whole March C- of the self-test through d_cosim and Verilator on the transistor array at tt (about 45 minutes on one core, outside CI), and `make cosim-short` its first element. `make drv` and `make qcrit-vdda` run the two searches that choose V_RET (the data retention voltage over 30 seeds, and the critical charge against vdda) and record them in `doc/retention_drv.txt` and `doc/retention_qcrit.txt`, and `make bist-wake` runs the self-test's wake test in Icarus. `make cell-leakage` holds one cell in each state at V_RET with the wordline low, the bitlines at 0 V and held at vdda, at tt and ff_hot, and records the currents in `doc/retention_leakage.txt`. `make qcrit-nocap` runs the critical-charge bench on a copy of the cell without its cap_cmim, for the datasheet's comparison, and `python3 doc/plots/plots.py --run build/signoff/acacia_latch` draws the datasheet's plots from a sign-off run. `make plot-sleep-exit` runs the exit from deep sleep with vddp at 0 V (`sleep_exit_zero`) at one corner, reruns its deck with vddp, wl0, ready, sleep and the header current written out, and draws `doc/plots/sleep_exit_tt.png` (for CORNER=tt) with `doc/plots/sleep_exit.py`. `make plot-sense-split` reruns the slowest read of the access bench at ss_cold with sae fired at 17 bitline splits and draws `doc/plots/sense_split_ss_cold.png` with `doc/plots/sense_split.py`. `python3 -m acacia.layout_rules build/gds/column.gds column` prints the margins of two of the kit's rules on the drawn column (the substrate-tie distance LU.b and the space beside wide lines), which CI prints too. The kit's DRC deck, run by signoff, stays the gate for those rules.
+`make gds` draws the column into `build/gds/column.gds`, `make signoff` runs the whole sign-off of the macro, `make sim BENCH=qcrit CORNER=ff_hot` runs one bench at one corner, `make crossings` runs the block benches at the crossing corners of `doc/crossings.rst`, and `.ci/run` is what CI runs on a clean clone. `make netlists` builds the kit-cell netlists of the self-test and pin multiplexer that the decks hold, `make bist-sequence` and `make bist-reset` run the self-test's testbenches in Icarus, and `make bist-flow` runs it through Yosys and OpenROAD. `make cosim` runs the whole March C- of the self-test through d_cosim and Verilator on the transistor array at tt (about 45 minutes on one core, outside CI), and `make cosim-short` its first element. `make drv` and `make qcrit-vdda` run the two searches that choose V_RET (the data retention voltage over 30 seeds, and the critical charge against vdda) and record them in `doc/retention_drv.txt` and `doc/retention_qcrit.txt`, and `make bist-wake` runs the self-test's wake test in Icarus. `make cell-leakage` holds one cell in each state at V_RET with the wordline low, the bitlines at 0 V and held at vdda, at tt and ff_hot, and records the currents in `doc/retention_leakage.txt`. `make current-blocks` runs the standby deck and the exit from vddp at 0 V on the metered copy of the top level (`standby_blocks`, `sleep_exit_blocks`) at tt and ff_hot, and records the current by block of datasheet section 7.1 in `doc/current_blocks.txt`; CI runs the rows' decks on the plain top level, because the meters nearly triple the exit deck's Newton iterations. `make qcrit-nocap` runs the critical-charge bench on a copy of the cell without its cap_cmim, for the datasheet's comparison, and `python3 doc/plots/plots.py --run build/signoff/acacia_latch` draws the datasheet's plots from a sign-off run. `make plot-sleep-exit` runs the exit from deep sleep with vddp at 0 V (`sleep_exit_zero`) at one corner, reruns its deck with vddp, wl0, ready, sleep and the header current written out, and draws `doc/plots/sleep_exit_tt.png` (for CORNER=tt) with `doc/plots/sleep_exit.py`. `make plot-sense-split` reruns the slowest read of the access bench at ss_cold with sae fired at 17 bitline splits and draws `doc/plots/sense_split_ss_cold.png` with `doc/plots/sense_split.py`. `python3 -m acacia.layout_rules build/gds/column.gds column` prints the margins of two of the kit's rules on the drawn column (the substrate-tie distance LU.b and the space beside wide lines), which CI prints too. The kit's DRC deck, run by signoff, stays the gate for those rules.
 
 ## 5. Tools
 
