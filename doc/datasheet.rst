@@ -171,7 +171,7 @@ read while sae is low.
      - access_time, on the extracted column
 
 The slowest sae pin to dout of the array bench, from the pin through the
-control driver to the output buffer, was 1.442 ns at ss_cold (section 5), so
+control driver to the output buffer, was 1.476 ns at ss_cold (section 5), so
 tSD is set one and a half phases after sae. The array bench's one sample of
 each read lies 0.625 ns into the next operation's precharge, after sae was released at its least width, so a wrong
 bit there fails tSD or tSAE. The self-test runs the grid at one 2.5 ns clock
@@ -224,7 +224,7 @@ The crossings of the passives against the transistors are in section 10.
 ==========
 
 Every figure in this datasheet comes from one CI run, ``.ci/run`` on a
-clean clone of commit 4352c43, unless its section names another run. That
+clean clone of commit ccd1ca0, unless its section names another run. That
 run ran ``signoff run signoff/acacia_latch.toml`` at the five corners and
 ``signoff run signoff/column.toml``. The column in every transistor figure is
 its Magic extraction (capacitance only). The row decoder, the wordline and
@@ -304,7 +304,7 @@ where the figure comes from.
      - extracted column
    * - read_margin, 30 seeds at tt
      - at least 200 mV
-     - 989 mV (worst seed, 18)
+     - 992 mV (worst seed, 18)
      -
      - extracted column
    * - read_errors, 30 seeds at tt
@@ -374,20 +374,20 @@ slowest sae pin to dout of a read that changes the output lies below the
      - Least bitline split at sae (mV)
      - Slowest sae to dout (ns)
    * - tt
-     - 623
-     - 0.853
+     - 620
+     - 0.895
    * - ss_cold
-     - 279
-     - 1.469
+     - 278
+     - 1.476
    * - ff_hot
-     - 820
-     - 0.525
+     - 823
+     - 0.579
    * - sf_cold
-     - 414
-     - 1.069
+     - 404
+     - 1.131
    * - fs_hot
-     - 445
-     - 1.104
+     - 444
+     - 1.199
 
 6. Critical charge
 ==================
@@ -608,9 +608,10 @@ trade. A header's gate current grows with its gate area, and a minimum
 channel gives the least area for a given drop, while its off current asleep
 falls with a longer channel. The stack of two 300 um devices of d1b4498 had
 four times the gate area of one device of the same resistance. The header is
-now one device of 200 um and 0.15 um, which drops 27.2 mV in the array
-deck's reads at tt and 20.7 mV at ss_cold against 30 mV (``signoff sim``
-of the array bench, extracted columns). A single device of
+now one device of 200 um and 0.15 um, which drops 28.5 mV in the array
+deck's reads at tt and 21.4 mV at ss_cold against 30 mV (the CI run of
+section 5, extracted columns, with the trapezoidal rule, which reads the
+drop at tt 1.4 mV above a reltol 1e-4 run). A single device of
 0.13 um with the same drop would draw about a quarter less gate current and
 about 40 % more off current (one-device operating points with the kit's
 corner models), which would put the deep-sleep current at tt near 15.2 nA,
@@ -1069,39 +1070,39 @@ capacitance of section 16.3.
      - 170.5
    * - tWAKE from 0 V / 0.4 V (ns)
      - 50 at ss_cold
-     - 15.0 / 14.9
-     - 24.5 / 24.4
-     - 8.5 / 8.5
-     - 18.3 / 18.2
-     - 13.1 / 13.1
+     - 14.7 / 14.7
+     - 24.7 / 24.4
+     - 8.3 / 8.4
+     - 18.4 / 18.3
+     - 13.1 / 13.5
    * - vddp ramp from 0 V to 0.95 vdd (ns)
      -
      - 1.18
-     - 1.76
+     - 1.75
      - 0.87
-     - 1.51
+     - 1.56
      - 1.44
    * - largest wordline excursion, entry / exit from 0 V / from 0.4 V (mV)
      - 100
-     - 2.2 / 5.1 / 3.5
-     - 1.8 / 4.4 / 2.7
-     - 2.9 / 6.6 / 4.8
-     - 2.1 / 4.6 / 2.9
-     - 1.8 / 4.3 / 3.1
+     - 2.2 / 5.3 / 3.4
+     - 1.8 / 4.7 / 2.6
+     - 2.9 / 6.7 / 4.2
+     - 2.1 / 5.5 / 2.7
+     - 1.8 / 4.6 / 2.9
    * - highest isolated output, exit from 0 V (mV)
      - 50
-     - 0.08
-     - 0.03
-     - 0.06
-     - 0.04
-     - 0.05
+     - 0.46
+     - 0.07
+     - 0.67
+     - 0.33
+     - 0.40
    * - peak header current at exit from 0 V (mA)
      -
-     - 5.69
-     - 3.07
-     - 9.18
-     - 3.83
-     - 4.07
+     - 5.34
+     - 3.12
+     - 9.17
+     - 3.87
+     - 3.94
    * - bit errors at entry, and at exit from 0 V and 0.4 V
      - 0
      - 0
@@ -1119,7 +1120,7 @@ capacitance of section 16.3.
 
 Every cell of two sleeping columns kept both states at 0.907 V in all 30
 seeds at tt (retention_hold), and the header drop in the array deck's reads
-was 20.7 mV at ss_cold and 27.2 mV at tt against 30 mV. The cells on vdda
+was 21.4 mV at ss_cold and 28.5 mV at tt against 30 mV. The cells on vdda
 draw 511.9 nA of the deep-sleep current at ff_hot with the bitlines at 0 V,
 so that row is missed and listed in ``signoff/pending`` with its analysis
 (``doc/failures.rst``, section 30). The exit from 0 V at tt is shown below,
@@ -1284,5 +1285,7 @@ of the full exit decks by 43 mV to 56 mV only, under their 100 mV rows, and
 is caught by the short exit bench of section 16.4 instead. The deep-sleep
 decks hold the pin multiplexer and a stand-in for the self-test's supply
 capacitance, because ngspice stalls when the synthesised self-test powers
-up from 0 V, and CI took 28.9 minutes on 8 cores against an aim of 25.
-Each is listed in ``signoff/pending`` with its figure.
+up from 0 V. Each is listed in ``signoff/pending`` with its figure. CI
+took 23.9 minutes on 8 cores in the run of section 5, within its 25, after
+the rows' decks moved to the trapezoidal rule and the plain top level
+(``doc/failures.rst``, section 39).

@@ -277,8 +277,8 @@ one-device leakage runs. The table below keeps one row for each finding.
        header dropped 30.24 mV against the 30 mV budget, so a new user's
        first run read every bit right and still exited 1
      - a new user's first run fails
-     - the header is one device of 200 um and 0.15 um, which drops 27.2 mV
-       at tt and 20.7 mV at ss_cold in the array deck's reads and keeps the
+     - the header is one device of 200 um and 0.15 um, which drops 28.5 mV
+       at tt and 21.4 mV at ss_cold in the array deck's reads and keeps the
        deep-sleep current at tt at 14.0 nA
      - ``make typical`` on a fresh clone with an empty HOME; the array
        bench's ``header_drop_mv`` at every corner in CI
@@ -329,10 +329,15 @@ one-device leakage runs. The table below keeps one row for each finding.
        pivots while the release delay's rhigh carries current, and left on
        KLU because the sparse solver's operating point costs more at every
        corner; the benches listed longest run first, which ``signoff run``
-       does not follow, since it starts them in the order of the rows
-     - open: ``.ci/run`` on a clean clone of 4352c43 took 1736 s on 8 cores,
-       over the aim of 25 minutes, and stands in ``signoff/pending``;
-       ``doc/failures.rst``, sections 33, 34 and 37
+       does not follow, since it starts them in the order of the rows; the
+       exit and standby decks on the plain top level with the split by block
+       outside CI, the trapezoidal rule in the array, exit and read_mismatch
+       decks (judged against reltol 1e-4 runs), and the two configurations
+       side by side
+     - ``.ci/run`` on a clean clone of ccd1ca0 took 1431 s and 10126
+       CPU-seconds on 8 cores, and one of d1b4498 on the same machine
+       2959 s and 14766 CPU-seconds; ``doc/failures.rst``, sections 33,
+       34, 37, 38 and 39
    * - 26
      - the header's gate current and the always-on gates' leakage raised
        the awake standby current to 2264.9 nA at ff_hot, 9 % under the

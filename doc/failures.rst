@@ -811,3 +811,11 @@ the iterations and moved the current by 0.03 nA.
 
 The configurations now run side by side in ``.ci/run``, so the column's
 sign-off no longer waits for the macro's.
+
+The CI run of ccd1ca0, with these changes, took 1431 s wall and 10126
+CPU-seconds on 8 cores, with a spec phase of 1148 s and a faults phase of
+267 s. The five array runs took 726 s to 837 s each, against 1100 s to
+1245 s in the run of 7d4b4e1, and sleep_exit_zero 97 s to 192 s a corner,
+against 246 s to 421 s. Every row was as before, the deep-sleep current at
+ff_hot still missed and pending. A clean clone of d1b4498 run right after it
+on the same machine took 2959 s wall and 14766 CPU-seconds.

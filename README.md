@@ -107,17 +107,17 @@ The output follows sae with the delay below, which is a maximum, and then holds 
 |---|---|---|
 | tSD, sae rising to dout valid | 1.875 ns | dout sampled at 5.625 ns |
 
-The array bench reads every bit at that one sample, which lies 1.875 ns after sae rose (tSD) and in the next operation's precharge, after sae was released at its least width (tSAE), so a wrong bit there fails either interval. The slowest sae to dout of a read, from the sae pin through the control driver to the output buffer, was 1.442 ns at ss_cold in the array bench of the CI run below, so tSD is set one and a half phases after sae.
+The array bench reads every bit at that one sample, which lies 1.875 ns after sae rose (tSD) and in the next operation's precharge, after sae was released at its least width (tSAE), so a wrong bit there fails either interval. The slowest sae to dout of a read, from the sae pin through the control driver to the output buffer, was 1.476 ns at ss_cold in the array bench of the CI run below, so tSD is set one and a half phases after sae.
 
 ## 3. Results
 
-Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 4352c43 on 2026-12-26, which ran `signoff run signoff/acacia_latch.toml` at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and `signoff run signoff/column.toml`. The column in every transistor figure is its Magic extraction (capacitance only) from `build/gds/column.gds`, drawn with split supplies. The row decoder, the wordline and control drivers, the sleep circuits, the kit's pin buffers and the synthesised self-test and pin multiplexer are simulated from their netlists. The verdicts were SIGNOFF OPEN for acacia_latch, with every failing item on `signoff/pending`, and SIGNOFF PASS for column. The datasheet (`doc/datasheet.rst`) carries the same figures with more detail.
+Every figure below comes from one CI run: `.ci/run` on a clean clone of commit ccd1ca0 on 2026-12-26, which ran `signoff run signoff/acacia_latch.toml` at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and `signoff run signoff/column.toml`. The column in every transistor figure is its Magic extraction (capacitance only) from `build/gds/column.gds`, drawn with split supplies. The row decoder, the wordline and control drivers, the sleep circuits, the kit's pin buffers and the synthesised self-test and pin multiplexer are simulated from their netlists. The verdicts were SIGNOFF OPEN for acacia_latch, with every failing item on `signoff/pending`, and SIGNOFF PASS for column. The datasheet (`doc/datasheet.rst`) carries the same figures with more detail.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
 | function_typical, function_corners (bit errors, checkerboard and inverse) | 0 bits | 0 | 0 at every corner | whole macro with the pin multiplexer and sleep circuits, extracted columns |
-| least bitline split at the sae pin (printed, not a row) | | 623 mV | 279 mV (ss_cold) | whole macro, extracted columns |
-| slowest sae pin to dout (printed, not a row; tSD 1.875 ns) | | 0.853 ns | 1.469 ns (ss_cold) | whole macro, extracted columns |
+| least bitline split at the sae pin (printed, not a row) | | 620 mV | 278 mV (ss_cold) | whole macro, extracted columns |
+| slowest sae pin to dout (printed, not a row; tSD 1.875 ns) | | 0.895 ns | 1.476 ns (ss_cold) | whole macro, extracted columns |
 | qcrit_n1 | at least 8 fC | 100 fC (no flip) | 100 fC at every corner | extracted column |
 | qcrit_p1 | at least 8 fC | 56.6 fC | 20.1 fC (sf_cold) | extracted column |
 | qcrit_n2 | at least 8 fC | 17.8 fC | 15.7 fC (sf_cold) | extracted column |
@@ -128,7 +128,7 @@ Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 4
 | standby_fast_hot | at most 2500 nA at ff_hot | | 2125 nA (q = 1; 1933 nA with q = 0), 15.0 % under the limit | whole macro with the self-test logic, vdd and vdda, extracted columns |
 | access_time | at most 5 ns | 0.583 ns | 1.077 ns (ss_cold) | extracted column |
 | access_column (column.toml) | at most 5 ns at tt, ss_cold, ff_hot | 0.583 ns | 1.077 ns (ss_cold) | extracted column |
-| read_margin (30 seeds at tt) | at least 200 mV | 989 mV (worst seed, 18) | | extracted column |
+| read_margin (30 seeds at tt) | at least 200 mV | 992 mV (worst seed, 18) | | extracted column |
 | read_errors (30 seeds at tt) | 0 bits | 0 | | extracted column |
 | model_access | at most 15 % | 2.3 % | 5.5 % (ss_cold) | model, terms from the extracted column |
 | predictor_heavy (stretch) | at most 20 % | 8.5 % | 14.4 % (ff_hot) | model, against the extracted column |
@@ -145,12 +145,12 @@ The deep-sleep mode has rows of the project's own in the same configuration. The
 |---|---|---|---|---|
 | deep_sleep_typical | at most 15 nA at tt | 14.0 nA | | whole macro, extracted columns, self-test gated |
 | deep_sleep_fast_hot | at most 500 nA at ff_hot | | 709.1 nA, missed (out of reach, see below) | whole macro, extracted columns, self-test gated |
-| header_drop | at most 30 mV at ss_cold | 27.2 mV (printed) | 20.7 mV (ss_cold) | whole macro, extracted columns |
-| wordline_exit_zero, wordline_exit_low | under 100 mV | 5.1 mV, 3.5 mV | 6.6 mV, 4.8 mV (ff_hot) | whole macro, extracted columns |
+| header_drop | at most 30 mV at ss_cold | 28.5 mV (printed) | 21.4 mV (ss_cold) | whole macro, extracted columns |
+| wordline_exit_zero, wordline_exit_low | under 100 mV | 5.3 mV, 3.4 mV | 6.7 mV, 4.2 mV (ff_hot) | whole macro, extracted columns |
 | wordline_exit_short | under 100 mV | 4.1 mV | 6.9 mV (ff_hot) | sleep circuits, row periphery and one extracted column |
 | deep_sleep_short_typical, deep_sleep_short_fast_hot | at most 15 nA at tt, 500 nA at ff_hot | 4.08 nA | 181.7 nA (ff_hot) | sleep circuits, row periphery and one extracted column |
-| isolation_entry, _exit_zero, _exit_low | within 50 mV of vss | | 0.080 mV (exit from 0 V, tt) | whole macro, extracted columns |
-| wake_time_zero, wake_time_low | at most 50 ns at ss_cold | | 24.5 ns, 24.4 ns | whole macro, extracted columns |
+| isolation_entry, _exit_zero, _exit_low | within 50 mV of vss | | 0.67 mV (exit from 0 V, ff_hot) | whole macro, extracted columns |
+| wake_time_zero, wake_time_low | at most 50 ns at ss_cold | | 24.7 ns, 24.4 ns | whole macro, extracted columns |
 | retention_entry, _exit_zero, _exit_low | 0 bits | 0 | 0 at every corner | whole macro, extracted columns |
 | retention_qcrit_n1, _p1, _n2, _p2 (vdda at 0.95 V_RET, bitlines at 0 V) | at least 8 fC | 100, 13.41, 15.46, 17.87 fC | 10.64 fC (P1, ss_cold) | extracted column |
 | retention_hold (0.907 V, 30 seeds at tt) | 0 cells | 0 | | extracted column |
@@ -158,9 +158,9 @@ The deep-sleep mode has rows of the project's own in the same configuration. The
 
 The critical charge is found on row 0 of the column in standby, with the wordline driver's schematic on its wordline. The column's access bench drives row 0 and row 15 through a wordline driver. signoff's own table (`build/signoff/acacia_latch/spec/table.md`) labels every transistor row of the macro's configuration "met on the schematic", although the column netlist that it simulated (`build/signoff/acacia_latch/netlists/column.spice`) is the Magic extraction. The column's own configuration labels its row "layout". The missed rows are listed in `signoff/pending` with their figures: the stretch row predictor_light, which gates nothing, and the deep-sleep current at ff_hot, where the cells alone draw 511.9 nA from vdda in the hold. One cell in each state at V_RET draws 5.48 nA at ff and 70 C whether the bitlines sit at 0 V or are held at vdda (`make cell-leakage`), so the 256 cells alone exceed the 500 nA budget and the row stays unmet with its analysis in its `out_of_reach` (`doc/failures.rst`, section 30).
 
-The faults phase took 245 s for the macro and 3 s for the column, and every planted fault was caught. The quarter-area capacitor failed qcrit_n2 and, through the model bench's own block run, bist_bench, the sense-amplifier wiring slip failed access_time with every read wrong, the March C- slip failed bist_bench, and the layout slip failed the column's LVS. The two slips of the deep-sleep mode are aimed at short benches that hold the sleep circuits, the row and control periphery and one extracted column: the clamps released with sleep failed wordline_exit_short, and the header gate taken from the wrong stage of the sleep control, which leaves the header on in deep sleep, failed deep_sleep_short_typical (`doc/failures.rst`, sections 31 and 32).
+The faults phase took 267 s for the macro and 6 s for the column, and every planted fault was caught. The quarter-area capacitor failed qcrit_n2 and, through the model bench's own block run, bist_bench, the sense-amplifier wiring slip failed access_time with every read wrong, the March C- slip failed bist_bench, and the layout slip failed the column's LVS. The two slips of the deep-sleep mode are aimed at short benches that hold the sleep circuits, the row and control periphery and one extracted column: the clamps released with sleep failed wordline_exit_short, and the header gate taken from the wrong stage of the sleep control, which leaves the header on in deep sleep, failed deep_sleep_short_typical (`doc/failures.rst`, sections 31 and 32).
 
-The whole of `.ci/run` took 1736 s wall and 12620 s user plus 68 s system time (211.5 CPU-minutes) on 8 cores, measured with `/usr/bin/time` on the clean clone, against the aim of 25 minutes (listed in `signoff/pending`). The spec phase took 1441 s: `signoff run` starts the benches in the order of the rows, the locked rows first, so the deep-sleep decks start when the five array runs of about 1000 s each have ended.
+The whole of `.ci/run` took 1431 s wall and 10056 s user plus 70 s system time (168.8 CPU-minutes) on 8 cores, measured with `/usr/bin/time` on the clean clone, within the aim of 25 minutes (a clean clone of d1b4498, run right after it on the same machine, took 2959 s wall and 14766 CPU-seconds). The spec phase took 1148 s and is bound by CPU time: the five array runs took 726 s to 837 s each, and the two configurations run side by side. The array, exit and read_mismatch decks use the trapezoidal rule, which against runs at reltol 1e-4 reads the header drop at tt 1.4 mV high and the least split 23 mV low, and the exit decks hold the plain top level (`doc/failures.rst`, section 39).
 
 ## 4. Use
 
@@ -170,7 +170,7 @@ The main job builds the netlists and the column's GDS, simulates the whole array
 make typical
 ```
 
-On a fresh clone of commit de847e8 with an empty HOME it took 811 s (wall and CPU, one thread, on a machine shared with other runs) and ended with exit 0: 0 bit errors, least split 623 mV and a header drop of 27.2 mV against the 30 mV that the sign-off holds at ss_cold, where the same deck gives 20.7 mV. `signoff sim` judges every row of a bench at the corner that it runs, so the header_drop row, which the sign-off holds at ss_cold alone, is judged at tt here too.
+On a fresh clone of commit ccd1ca0 with an empty HOME it took 668 s (wall and CPU, one thread, run alone) and ended with exit 0: 0 bit errors, least split 620 mV and a header drop of 28.5 mV against the 30 mV that the sign-off holds at ss_cold, where the same deck gives 21.4 mV. `signoff sim` judges every row of a bench at the corner that it runs, so the header_drop row, which the sign-off holds at ss_cold alone, is judged at tt here too.
 
 The tests of the project's own measurements run with:
 
@@ -178,7 +178,7 @@ The tests of the project's own measurements run with:
 make test
 ```
 
-On the same fresh clone, right after `make typical`, it passed 446 tests in 8 s.
+On the same fresh clone, right after `make typical`, it passed 479 tests in 9 s.
 
 `make gds` draws the column into `build/gds/column.gds`, `make signoff` runs the whole sign-off of the macro, `make sim BENCH=qcrit CORNER=ff_hot` runs one bench at one corner, `make crossings` runs the block benches at the crossing corners of `doc/crossings.rst`, and `.ci/run` is what CI runs on a clean clone. `make netlists` builds the kit-cell netlists of the self-test and pin multiplexer that the decks hold, `make bist-sequence` and `make bist-reset` run the self-test's testbenches in Icarus, and `make bist-flow` runs it through Yosys and OpenROAD. `make cosim` runs the whole March C- of the self-test through d_cosim and Verilator on the transistor array at tt (about 45 minutes on one core, outside CI), and `make cosim-short` its first element. `make drv` and `make qcrit-vdda` run the two searches that choose V_RET (the data retention voltage over 30 seeds, and the critical charge against vdda) and record them in `doc/retention_drv.txt` and `doc/retention_qcrit.txt`, and `make bist-wake` runs the self-test's wake test in Icarus. `make cell-leakage` holds one cell in each state at V_RET with the wordline low, the bitlines at 0 V and held at vdda, at tt and ff_hot, and records the currents in `doc/retention_leakage.txt`. `make current-blocks` runs the standby deck and the exit from vddp at 0 V on the metered copy of the top level (`standby_blocks`, `sleep_exit_blocks`) at tt and ff_hot, and records the current by block of datasheet section 7.1 in `doc/current_blocks.txt`; CI runs the rows' decks on the plain top level, because the meters nearly triple the exit deck's Newton iterations. `make qcrit-nocap` runs the critical-charge bench on a copy of the cell without its cap_cmim, for the datasheet's comparison, and `python3 doc/plots/plots.py --run build/signoff/acacia_latch` draws the datasheet's plots from a sign-off run. `make plot-sleep-exit` runs the exit from deep sleep with vddp at 0 V (`sleep_exit_zero`) at one corner, reruns its deck with vddp, wl0, ready, sleep and the header current written out, and draws `doc/plots/sleep_exit_tt.png` (for CORNER=tt) with `doc/plots/sleep_exit.py`. `make plot-sense-split` reruns the slowest read of the access bench at ss_cold with sae fired at 17 bitline splits and draws `doc/plots/sense_split_ss_cold.png` with `doc/plots/sense_split.py`. `python3 -m acacia.layout_rules build/gds/column.gds column` prints the margins of two of the kit's rules on the drawn column (the substrate-tie distance LU.b and the space beside wide lines), which CI prints too. The kit's DRC deck, run by signoff, stays the gate for those rules.
 
