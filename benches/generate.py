@@ -99,17 +99,15 @@ def wrapped(first, words):
     return lines + [line]
 
 
-def transient(count, ceiling=None, uic=False, method=None):
+def transient(count, uic=False, method=None):
     """Run through count operations and the sample after the last. The step
     is left to the error control at reltol 1e-3, which keeps the bitline
     splits within a few mV of a 50 ps ceiling at a fraction of the cost.
-    ceiling, in ns, caps the step where the error control alone stalls.
     uic starts from the .ic state without an operating point, and method
     replaces the integration method of the header."""
     stop = count * PERIOD + PHASE
-    tail = f" 0 {ceiling:g}n" if ceiling else ""
     options = ".options reltol=1e-3" + (f" method={method}" if method else "")
-    return [options, f".tran 1n {stop:g}n{tail}" + (" uic" if uic else "")]
+    return [options, f".tran 1n {stop:g}n" + (" uic" if uic else "")]
 
 
 def cell_ic(instance, row, column, value, vdd="{vdd}"):

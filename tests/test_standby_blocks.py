@@ -178,7 +178,8 @@ def test_decks_read_meters_of_their_macros():
 def test_row_decks_hold_the_plain_top_level():
     """The rows' decks run without meters, which nearly triple the exit
     decks' Newton iterations; each differs from its metered copy only in
-    its name, the top level it includes and the block measures."""
+    its name, the top level it includes, the block measures and the
+    analysis options."""
     for deck, blocks in (("standby.sp", "standby_blocks.sp"),
                          ("sleep_exit_zero.sp", "sleep_exit_blocks.sp")):
         text = (ROOT / "benches" / deck).read_text()
