@@ -1286,6 +1286,7 @@ is caught by the short exit bench of section 16.4 instead. The deep-sleep
 decks hold the pin multiplexer and a stand-in for the self-test's supply
 capacitance, because ngspice stalls when the synthesised self-test powers
 up from 0 V. Each is listed in ``signoff/pending`` with its figure. CI
-took 23.9 minutes on 8 cores in the run of section 5, within its 25, after
-the rows' decks moved to the trapezoidal rule and the plain top level
-(``doc/failures.rst``, section 39).
+took 23.9 minutes on 8 cores in the run of section 5, within its 25 minutes,
+after the rows' decks moved to the trapezoidal rule and the plain top level
+(``doc/failures.rst``, section 39). A second run of the same decks (commit
+2f1fab1) took 26.7 minutes, so the CI time is listed too.

@@ -334,10 +334,12 @@ one-device leakage runs. The table below keeps one row for each finding.
        outside CI, the trapezoidal rule in the array, exit and read_mismatch
        decks (judged against reltol 1e-4 runs), and the two configurations
        side by side
-     - ``.ci/run`` on a clean clone of ccd1ca0 took 1431 s and 10126
-       CPU-seconds on 8 cores, and one of d1b4498 on the same machine
-       2959 s and 14766 CPU-seconds; ``doc/failures.rst``, sections 33,
-       34, 37, 38 and 39
+     - open: ``.ci/run`` on a clean clone of ccd1ca0 took 1431 s and
+       10126 CPU-seconds on 8 cores, and on one of 2f1fab1 (the same decks)
+       1604 s and 11620 CPU-seconds, against 25 minutes; one of d1b4498 on
+       the same machine took 2959 s and 14766 CPU-seconds; it stands in
+       ``signoff/pending``; ``doc/failures.rst``, sections 33, 34, 37, 38
+       and 39
    * - 26
      - the header's gate current and the always-on gates' leakage raised
        the awake standby current to 2264.9 nA at ff_hot, 9 % under the

@@ -818,4 +818,12 @@ CPU-seconds on 8 cores, with a spec phase of 1148 s and a faults phase of
 1245 s in the run of 7d4b4e1, and sleep_exit_zero 97 s to 192 s a corner,
 against 246 s to 421 s. Every row was as before, the deep-sleep current at
 ff_hot still missed and pending. A clean clone of d1b4498 run right after it
-on the same machine took 2959 s wall and 14766 CPU-seconds.
+on the same machine took 2959 s wall and 14766 CPU-seconds. A second run, on
+a clean clone of 2f1fab1, whose decks are the same to the character, took
+1604 s wall and 11620 CPU-seconds (spec 1300 s, faults 286 s), with the
+array runs at 815 s to 956 s. The same decks thus ran 12 % to 15 % slower
+from one run to the next, and the 25-minute aim is met in one run of two.
+It stays in ``signoff/pending`` with both figures. What is left to cut is
+mostly the array deck's own cost, the exit decks' operating points and the
+faults phase's five critical-charge runs of the quarter-area capacitor, two
+at a time.

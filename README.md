@@ -160,7 +160,7 @@ The critical charge is found on row 0 of the column in standby, with the wordlin
 
 The faults phase took 267 s for the macro and 6 s for the column, and every planted fault was caught. The quarter-area capacitor failed qcrit_n2 and, through the model bench's own block run, bist_bench, the sense-amplifier wiring slip failed access_time with every read wrong, the March C- slip failed bist_bench, and the layout slip failed the column's LVS. The two slips of the deep-sleep mode are aimed at short benches that hold the sleep circuits, the row and control periphery and one extracted column: the clamps released with sleep failed wordline_exit_short, and the header gate taken from the wrong stage of the sleep control, which leaves the header on in deep sleep, failed deep_sleep_short_typical (`doc/failures.rst`, sections 31 and 32).
 
-The whole of `.ci/run` took 1431 s wall and 10056 s user plus 70 s system time (168.8 CPU-minutes) on 8 cores, measured with `/usr/bin/time` on the clean clone, within the aim of 25 minutes (a clean clone of d1b4498, run right after it on the same machine, took 2959 s wall and 14766 CPU-seconds). The spec phase took 1148 s and is bound by CPU time: the five array runs took 726 s to 837 s each, and the two configurations run side by side. The array, exit and read_mismatch decks use the trapezoidal rule, which against runs at reltol 1e-4 reads the header drop at tt 1.4 mV high and the least split 23 mV low, and the exit decks hold the plain top level (`doc/failures.rst`, section 39).
+The whole of `.ci/run` took 1431 s wall and 10056 s user plus 70 s system time (168.8 CPU-minutes) on 8 cores, measured with `/usr/bin/time` on the clean clone, within the aim of 25 minutes (a clean clone of d1b4498, run right after it on the same machine, took 2959 s wall and 14766 CPU-seconds). A second run, on a clean clone of commit 2f1fab1 whose decks are the same to the character, took 1604 s wall and 11620 CPU-seconds, over the aim, so the CI time stays in `signoff/pending`. The spec phase took 1148 s and is bound by CPU time: the five array runs took 726 s to 837 s each, and the two configurations run side by side. The array, exit and read_mismatch decks use the trapezoidal rule, which against runs at reltol 1e-4 reads the header drop at tt 1.4 mV high and the least split 23 mV low, and the exit decks hold the plain top level (`doc/failures.rst`, section 39).
 
 ## 4. Use
 
