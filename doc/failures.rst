@@ -793,9 +793,9 @@ and 14.013 nA with gear and 14.98 ns, 5.50 mA and 14.013 nA in the
 reference. Both exit decks then ran at all five corners with every row as
 before. On the metered copy, the trapezoidal rule stopped at tt with a time
 step too small at 121 ns, in the read after ready, at the inner node of the
-pre_n pin buffer, so that copy keeps gear. About half of each exit run is its operating point, which ends in
-dynamic gmin stepping after a singular matrix at the sense amplifier's
-inner node; gminsteps of 3 and 10, source stepping (which failed), the
+pre_n pin buffer, so that copy keeps gear. About half of each exit run is
+its operating point, which ends in dynamic gmin stepping after a singular
+matrix at the sense amplifier's inner node; gminsteps of 3 and 10, source stepping (which failed), the
 sparse solver (2.3 times slower), noopiter, pivtol and rshunt of 1e13 and
 1e15 ohm were tried on it and none was faster by more than a tenth.
 
@@ -821,8 +821,9 @@ ff_hot still missed and pending. A clean clone of d1b4498 run right after it
 on the same machine took 2959 s wall and 14766 CPU-seconds. A second run, on
 a clean clone of 2f1fab1, whose decks are the same to the character, took
 1604 s wall and 11620 CPU-seconds (spec 1300 s, faults 286 s), with the
-array runs at 815 s to 956 s. The same decks thus ran 12 % to 15 % slower
-from one run to the next, and the 25-minute aim is met in one run of two.
+array runs at 815 s to 956 s. The same decks thus ran 12 % to 16 % slower
+a corner in the array runs, and the spec phase 13 % longer, from one run to
+the next, and the 25-minute aim is met in one run of two.
 It stays in ``signoff/pending`` with both figures. What is left to cut is
 mostly the array deck's own cost, the exit decks' operating points and the
 faults phase's five critical-charge runs of the quarter-area capacitor, two
