@@ -168,7 +168,11 @@ read while sae is low.
      - the array bench samples dout 1.875 ns after sae rises, at every corner
    * - access time, wordline at 50 % to dout valid, sae at a 100 mV split
      - 5 ns
-     - access_time, on the extracted column
+     - access_time, on one extracted column, sae from a kit buffer on that column alone, output before its isolation gate
+
+In the macro, where sae passes the control driver to 16 columns, each
+wordline carries 16 columns and dout passes its isolation gate, the access
+time is longer than these one-column figures.
 
 The slowest sae pin to dout of the array bench, from the pin through the
 control driver to the output buffer, was 1.476 ns at ss_cold (section 5), so
@@ -296,12 +300,12 @@ where the figure comes from.
      - at most 5 ns
      - 0.583 ns
      - 1.077 ns (ss_cold)
-     - extracted column
+     - one extracted column, sae from a kit buffer on that column alone, output before its isolation gate
    * - access_column (column configuration)
      - at most 5 ns at tt, ss_cold, ff_hot
      - 0.583 ns
      - 1.077 ns (ss_cold)
-     - extracted column
+     - one extracted column, sae from a kit buffer on that column alone, output before its isolation gate
    * - read_margin, 30 seeds at tt
      - at least 200 mV
      - 992 mV (worst seed, 18)
@@ -316,7 +320,7 @@ where the figure comes from.
      - at most 15 %
      - 2.35 %
      - 5.47 % (ss_cold)
-     - model, terms from the extracted column
+     - model, terms and transistor read from one extracted column, sae from a kit buffer on that column alone, output before its isolation gate; against the macro's own read the model is more than 15 % fast (failing)
    * - predictor_heavy (stretch)
      - at most 20 %
      - 8.46 %
@@ -664,9 +668,10 @@ compares the always-on blocks with those of commit d1b4498 on the same decks.
 ==============
 
 The access time runs from the wordline at 50 % to dout valid, with sae fired
-when the bitlines are split by 100 mV, on the extracted column with the
-wordline driver's schematic on row 0 and row 15. The access model predicts
-it from block runs at the same corner:
+when the bitlines are split by 100 mV, on one extracted column with the
+wordline driver's schematic on row 0 and row 15, sae through a kit buffer
+onto this column alone and the output taken at the column's port. The access
+model predicts it from block runs at the same corner:
 
    t_access = C_bl x dV_sense / I_read + t_sense + t_track
 
@@ -745,8 +750,11 @@ of the access bench in the CI run of section 5.
      - 35.1
      - 0.067
 
-The model is fast at every corner, by 0.48 % to 5.47 %, which leaves at
-least 9.5 points of the specification's 15 % (ss_cold).
+The model is fast at every corner, by 0.48 % to 5.47 %. That agreement
+holds for this one column alone: against the macro's own read, where sae
+passes the control driver to 16 columns, each wordline carries 16 columns
+and dout passes its isolation gate, the model is more than 15 % fast
+(failing).
 
 The read below is the slowest read of the access bench at ss_cold, the
 slowest corner (row 0, q = 0), from the CI run of section 5.

@@ -10,11 +10,13 @@ Models
 1. Access model
 ===============
 
-The access model gives the read access time of the column as the time that
-the read cell takes to split the bitlines by dV_sense, followed by the delay
-of the sense amplifier from a held split, and by the delay that the latch
-loses because its nodes trail a bitline that is still falling when sae
-fires:
+The access model gives the read access time of one column driven as its
+block runs drive it (sae from a kit buffer on that column alone, each
+wordline driver carrying that column, the output at the column's port), not
+of the macro, as the time that the read cell takes to split the bitlines by
+dV_sense, followed by the delay of the sense amplifier from a held split,
+and by the delay that the latch loses because its nodes trail a bitline that
+is still falling when sae fires:
 
 ::
 

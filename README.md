@@ -126,11 +126,11 @@ Every figure below comes from one CI run: `.ci/run` on a clean clone of commit c
 | qcrit_p2_typical (stretch) | at least 12 fC at tt | 19.9 fC | | extracted column |
 | standby_typical | at most 200 nA at tt | 61.4 nA (q = 1; 53.5 nA with q = 0) | | whole macro with the self-test logic, vdd and vdda, extracted columns |
 | standby_fast_hot | at most 2500 nA at ff_hot | | 2125 nA (q = 1; 1933 nA with q = 0), 15.0 % under the limit | whole macro with the self-test logic, vdd and vdda, extracted columns |
-| access_time | at most 5 ns | 0.583 ns | 1.077 ns (ss_cold) | extracted column |
-| access_column (column.toml) | at most 5 ns at tt, ss_cold, ff_hot | 0.583 ns | 1.077 ns (ss_cold) | extracted column |
+| access_time | at most 5 ns | 0.583 ns | 1.077 ns (ss_cold) | one extracted column, sae from a kit buffer on that column alone, output before its isolation gate |
+| access_column (column.toml) | at most 5 ns at tt, ss_cold, ff_hot | 0.583 ns | 1.077 ns (ss_cold) | one extracted column, sae from a kit buffer on that column alone, output before its isolation gate |
 | read_margin (30 seeds at tt) | at least 200 mV | 992 mV (worst seed, 18) | | extracted column |
 | read_errors (30 seeds at tt) | 0 bits | 0 | | extracted column |
-| model_access | at most 15 % | 2.3 % | 5.5 % (ss_cold) | model, terms from the extracted column |
+| model_access | at most 15 % | 2.3 % | 5.5 % (ss_cold) | model, terms and transistor read from one extracted column, sae from a kit buffer on that column alone, output before its isolation gate; against the macro's own read the model is more than 15 % fast (failing) |
 | predictor_heavy (stretch) | at most 20 % | 8.5 % | 14.4 % (ff_hot) | model, against the extracted column |
 | predictor_light (stretch) | 0 sites | 0 | 1 site (sf_cold), missed | model, against the extracted column |
 | bist_bench | 0 failed runs | 0 of 22 | | RTL around the macro model |
