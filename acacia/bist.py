@@ -31,13 +31,14 @@ COUNT_LINE = r"^\s*{}\s*=\s*(\S*)\s*$"
 # ============================================================================
 
 def sense_delay(table, row, data, vdd):
-    """From sae at 50 % to dout passing 50 % toward the data, in the timed
-    read of the access bench. A wrong read, or no dout edge in the window,
-    takes the whole window, as the access time does."""
+    """From the sae pin at 50 % to the dout pin passing 50 % toward the
+    data, in the timed read of the access bench, which is the delay that
+    the pin model waits after sae. A wrong read, or no dout edge in the
+    window, takes the whole window, as the access time does."""
     time = table["time"]
     start = access.wordline_time(table, row, vdd)
     end = start + access.WINDOW
-    sense = access.sense_time(table, vdd)
+    sense = access.pin_sense_time(table, vdd)
     dout = table["v(dout)"]
     final = waveform.value_at(time, dout, end)
     right = final > vdd / 2 if data else final < vdd / 2

@@ -18,29 +18,16 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def read_case(bench, row, data):
+def read_case(bench, row, data, found):
     """Split run, then the timed read with sae at the 100 mV split, as the
     access bench makes them. Returns (t_access, t_sense) in seconds."""
-    name = access.case_name(row, data)
-    vdd = bench.vdd
-
-    # split run
-    table = access_bench.simulate(bench, row, data, access.LATE_SENSE, "split")
-    split = access.split_time(table, row, vdd)
-    if split is None:
-        log(f"{name}: no 100 mV split within the window, counted as a failed read")
+    table = access_bench.timed_read(bench, row, data, found)
+    if table is None:
         return access.WINDOW, access.WINDOW
-    delay = access.buffer_delay(table, access.LATE_SENSE, vdd)
-
-    # timed read
-    table = access_bench.simulate(bench, row, data, split - delay, "read")
-    sense = access.sense_time(table, vdd)
-    if abs(sense - split) > access.SENSE_TOLERANCE:
-        raise SimulationError(f"{name}: sae reached 50 % at {sense * 1e9:.3f} ns, "
-                              f"not at the split time {split * 1e9:.3f} ns")
-    result = (access.access_time(table, row, data, vdd),
-              bist.sense_delay(table, row, data, vdd))
-    log(f"{name}: access {result[0] * 1e9:.3f} ns, sense {result[1] * 1e9:.3f} ns")
+    result = (access.access_time(table, row, data, bench.vdd),
+              bist.sense_delay(table, row, data, bench.vdd))
+    log(f"{access.case_name(row, data)}: access {result[0] * 1e9:.3f} ns, "
+        f"sense {result[1] * 1e9:.3f} ns")
     return result
 
 
@@ -48,13 +35,14 @@ def block_figures(bench):
     """Critical charges and read timing at the bench's corner, with the
     Verilator build alongside."""
     stop = threading.Event()
+    found = access_bench.loads(bench)
     with ThreadPoolExecutor(max_workers=1) as builder, \
             ThreadPoolExecutor(max_workers=WORKERS) as pool:
         binary = builder.submit(bist.build, bench.folder / "verilator")
         charges = {site.name: pool.submit(qcrit.search_site, bench, site,
                                           bench.folder / f"qcrit_{site.name}", log, stop)
                    for site in strike.SITES}
-        reads = {access.case_name(row, data): pool.submit(read_case, bench, row, data)
+        reads = {access.case_name(row, data): pool.submit(read_case, bench, row, data, found)
                  for row, data in access.CASES}
         try:
             charges = {name: future.result() for name, future in charges.items()}

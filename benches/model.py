@@ -67,13 +67,14 @@ def main():
         bench = ngspice.Bench()
         log(f"model at {bench.corner}, {bench.vdd:g} V, {bench.temp:g} C")
         ngspice.write_spiceinit(bench.folder)
+        found = transistor_access.loads(bench)
         preamble = transistor_access.preamble(bench)
         flat = nodes.is_flat(bench.netlist.read_text())
 
         # transistor read, as the access bench
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
             futures = {access.case_name(row, data):
-                       pool.submit(transistor_access.measure, bench, row, data)
+                       pool.submit(transistor_access.measure, bench, row, data, found)
                        for row, data in access.CASES}
             results = {name: future.result() for name, future in futures.items()}
         row, data, t_transistor = access_model.worst_case(results)

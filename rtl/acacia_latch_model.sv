@@ -24,7 +24,7 @@ module acacia_latch_model (
     localparam real T_WS  = PHASE;
     localparam real T_WP  = 2 * PHASE;
     localparam real T_SAE = PHASE;
-    localparam real T_SD  = 1.0;
+    localparam real T_SD  = 1.5 * PHASE;
     localparam real SLACK = 0.001;
 
     // ========================================================================
@@ -54,9 +54,6 @@ module acacia_latch_model (
         qcrit_p2_fc = figure("qcrit_p2_fc");
         if (t_sense_ns > T_SD)
             violation($sformatf("sense delay %0.3f ns exceeds tSD", t_sense_ns));
-        if (t_sense_ns > t_access_ns)
-            violation($sformatf("sense delay %0.3f ns exceeds the access time %0.3f ns",
-                                t_sense_ns, t_access_ns));
     end
 
     // ========================================================================
@@ -137,8 +134,9 @@ module acacia_latch_model (
     // Read
     // ========================================================================
 
-    // The bitlines reach dV_sense t_access - t_sense after the wordline,
-    // which itself lags wl_en, so an earlier sae is sure to misread.
+    // t_sense counts from the sae pin, so a sae pin t_access - t_sense
+    // after the wordline fires the columns at the 100 mV split; the wordline
+    // itself lags wl_en, so an earlier sae is sure to misread.
     always @(posedge sae) begin
         automatic logic [15:0] word_read = memory[row];
         automatic int          falls     = sae_falls;

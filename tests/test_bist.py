@@ -20,18 +20,18 @@ FIGURES = {"t_access_ns": 0.583, "t_sense_ns": 0.25, "qcrit_n1_fc": 100.0,
 
 
 def read_case():
-    """Read of q = 0 at row 15: wordline at 50 % at 1.1 ns, sae at 50 %
-    at 1.2 ns, dout at 50 % at 1.5 ns."""
+    """Read of q = 0 at row 15: wordline at 50 % at 1.1 ns, the sae pin at
+    50 % at 1.05 ns, the column's sae at 1.2 ns, dout at 50 % at 1.5 ns."""
     return waveform.read_table(CASES / "access_read_q0.txt", access.columns(ROW))
 
 
-def with_dout(table, points):
-    """Copy of a table on a 10 ps grid with dout redrawn from (ns, volts)
-    points."""
+def with_dout(table, points, name="v(dout)"):
+    """Copy of a table on a 10 ps grid with dout, or the named trace,
+    redrawn from (ns, volts) points."""
     time = np.linspace(0, table["time"][-1], 1201)
-    copy = {name: np.interp(time, table["time"], values) for name, values in table.items()}
+    copy = {key: np.interp(time, table["time"], values) for key, values in table.items()}
     times, levels = zip(*points)
-    copy["v(dout)"] = np.interp(time, np.array(times) * 1e-9, levels)
+    copy[name] = np.interp(time, np.array(times) * 1e-9, levels)
     return copy
 
 
@@ -40,17 +40,26 @@ def with_dout(table, points):
 # ============================================================================
 
 def test_sense_delay_of_a_right_read():
-    assert bist.sense_delay(read_case(), ROW, 0, VDD) == pytest.approx(0.3e-9, abs=1e-12)
+    assert bist.sense_delay(read_case(), ROW, 0, VDD) == pytest.approx(0.45e-9, abs=1e-12)
+
+
+def test_sense_delay_counts_from_the_sae_pin_not_the_column():
+    table = read_case()
+    column = bist.sense_delay(dict(table, **{"v(sae_pin)": table["v(sae)"]}), ROW, 0, VDD)
+    assert column == pytest.approx(0.3e-9, abs=1e-12)
+    assert bist.sense_delay(table, ROW, 0, VDD) - column == pytest.approx(0.15e-9, abs=1e-12)
 
 
 def test_sense_delay_counts_from_sae_not_the_wordline():
+    # the sae pin rises 0.05 ns before the wordline reaches 50 %
     table = read_case()
-    assert bist.sense_delay(table, ROW, 0, VDD) < access.access_time(table, ROW, 0, VDD)
+    assert bist.sense_delay(table, ROW, 0, VDD) - 0.05e-9 == \
+        pytest.approx(access.access_time(table, ROW, 0, VDD), abs=1e-12)
 
 
 def test_sense_delay_of_a_rising_dout():
     rising = with_dout(read_case(), [(0, 0), (1.6, 0), (2.0, VDD), (12, VDD)])
-    assert bist.sense_delay(rising, ROW, 1, VDD) == pytest.approx(0.6e-9, abs=1e-12)
+    assert bist.sense_delay(rising, ROW, 1, VDD) == pytest.approx(0.75e-9, abs=1e-12)
 
 
 def test_wrong_read_takes_the_window():
@@ -63,7 +72,9 @@ def test_missing_dout_edge_takes_the_window():
 
 
 def test_dout_before_sae_fails():
-    early = with_dout(read_case(), [(0, VDD), (1.10, VDD), (1.14, 0), (12, 0)])
+    # sae pin at 50 % at 1.45 ns, dout after the wordline but before it
+    late_pin = with_dout(read_case(), [(0, 0), (1.4, 0), (1.5, VDD), (12, VDD)], "v(sae_pin)")
+    early = with_dout(late_pin, [(0, VDD), (1.18, VDD), (1.22, 0), (12, 0)])
     with pytest.raises(SimulationError):
         bist.sense_delay(early, ROW, 0, VDD)
 

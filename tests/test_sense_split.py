@@ -111,15 +111,27 @@ def write_table(path, table, row):
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_loads(folder):
+    """Logs of the two loads runs: 2.4, 3.6 and 12 fC on the column's
+    ports and 7.2 fC on each of the self-test's dout inputs."""
+    charges = {"q_pre_n": 2.4e-15, "q_wl": 3.6e-15, "q_sae": 12e-15}
+    for title, names in access.LOAD_RUNS.items():
+        lines = [f"{name} = {-charges.get(name, 7.2e-15):.5e}" for name in names]
+        (folder / f"{title}.log").write_text("\n".join(lines) + "\n")
+    return access.loads_from_logs(folder, VDD)
+
+
 def write_run(folder, sense_at=1.6931e-9, tables=None):
     """Bench folder with read decks from acacia.access and, unless given,
     the case table as every read's table."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text("* column, extracted by Magic\n"
                                         + (CASES / "column_flat.spice").read_text())
+    loads = write_loads(folder)
     for row, data in access.CASES:
         name = access.case_name(row, data)
-        deck = access.deck(PREAMBLE, VDD, row, data, sense_at, f"read_{name}", True)
+        deck = access.deck(PREAMBLE, VDD, row, data, sense_at, f"read_{name}", loads,
+                           access.read_top_wires(), True)
         (folder / f"read_{name}.sp").write_text(deck)
         table = (tables or {}).get(name, read_case())
         write_table(folder / f"read_{name}.txt", table, row)

@@ -24,7 +24,7 @@ BENCH = "access"
 SMALLEST = 0.030         # V, split at the earliest sae
 LARGEST  = 0.300         # V, split at the latest sae
 STEPS    = 8             # sae times on each side of the bench's own
-MARKER   = "* supplies and sources"
+MARKER   = "* supplies"
 
 
 # ============================================================================
@@ -75,6 +75,8 @@ class Case:
         self.preamble = preamble_of(text)
         self.flat = nodes.is_flat(cells)
         self.source = nodes.column_source(cells)
+        self.loads = access.loads_from_logs(self.folder, self.vdd)
+        self.wires = access.read_top_wires()
 
         # the rebuilt deck must be the bench's, byte for byte
         if self.deck(self.sense_at, f"read_{self.name}") != text:
@@ -83,7 +85,7 @@ class Case:
 
     def deck(self, sense_at, title):
         return access.deck(self.preamble, self.vdd, self.row, self.data, sense_at,
-                           title, self.flat)
+                           title, self.loads, self.wires, self.flat)
 
     def table(self, kind):
         return waveform.read_table(self.folder / f"{kind}_{self.name}.txt",
