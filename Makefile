@@ -327,3 +327,26 @@ current-blocks: all gds
 	        awk '{ print $$1 "=" $$3 }' >> $(RETENTION_OUT)/blocks.log || status=1; done; done; \
 	echo "finished: $$(date -u)" >> $(RETENTION_OUT)/blocks.log; \
 	cp $(RETENTION_OUT)/blocks.log doc/current_blocks.txt; cat doc/current_blocks.txt; exit $$status
+
+# The access bench's reads on the whole macro beside its stand-in of column
+# 0 in the macro's periphery, at every corner, the corners side by side.
+# The record keeps each run's command, exit code and per-read log.
+.PHONY: access-macro
+access-macro: all gds
+	mkdir -p $(RETENTION_OUT)
+	for corner in $(CORNERS); do \
+	    ( code=0; /usr/bin/time -f "time: user %U s, system %S s, wall %e s" \
+	        -o $(RETENTION_OUT)/access_macro-$$corner.time \
+	        $(SIGNOFF) sim $(RETENTION) access_macro --corner $$corner \
+	        --out $(RETENTION_OUT)/access_macro-$$corner \
+	        > $(RETENTION_OUT)/access_macro-$$corner.log 2>&1 || code=$$?; \
+	      echo "exit: $$code at $$corner" >> $(RETENTION_OUT)/access_macro-$$corner.time ) & \
+	done; wait
+	status=0; { echo "command: make access-macro"; echo "finished: $$(date -u)"; \
+	for corner in $(CORNERS); do \
+	    echo; echo "run: $(SIGNOFF) sim $(RETENTION) access_macro --corner $$corner"; \
+	    cat $(RETENTION_OUT)/access_macro-$$corner.time; \
+	    cat $(RETENTION_OUT)/access_macro-$$corner/spec/access_macro/$$corner/command.log; \
+	done; } > $(RETENTION_OUT)/access_macro.txt || status=1; \
+	grep -q "exit: [1-9]" $(RETENTION_OUT)/access_macro.txt && status=1; \
+	cp $(RETENTION_OUT)/access_macro.txt doc/access_macro.txt; cat doc/access_macro.txt; exit $$status
