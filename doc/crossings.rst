@@ -211,3 +211,8 @@ that row alone. The lowest margin is again the light-node P1 strike at
 ss_cold_bcs, 13.03 fC against 8 fC. The deep-sleep decks were not run at the
 crossings.
 
+The access times in both tables come from the access bench of those commits,
+which read one column with sae from a kit buffer on that column alone and
+timed the column's port. The access bench now reads column 0 in the macro's
+periphery and gives access times 45 % to 54 % longer at the five corners
+(``doc/datasheet.rst``, section 8); it was not run again at the crossings.

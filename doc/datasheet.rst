@@ -168,11 +168,7 @@ read while sae is low.
      - the array bench samples dout 1.875 ns after sae rises, at every corner
    * - access time, wordline at 50 % to dout valid, sae at a 100 mV split
      - 5 ns
-     - access_time, on one extracted column, sae from a kit buffer on that column alone, output before its isolation gate
-
-In the macro, where sae passes the control driver to 16 columns, each
-wordline carries 16 columns and dout passes its isolation gate, the access
-time is longer than these one-column figures.
+     - access_time, column 0 read in the macro's periphery (section 8)
 
 The slowest sae pin to dout of the array bench, from the pin through the
 control driver to the output buffer, was 1.476 ns at ss_cold (section 5), so
@@ -298,14 +294,14 @@ where the figure comes from.
      - whole macro with the self-test logic, extracted columns
    * - access_time
      - at most 5 ns
-     - 0.583 ns
-     - 1.077 ns (ss_cold)
-     - one extracted column, sae from a kit buffer on that column alone, output before its isolation gate
+     - 0.858 ns
+     - 1.561 ns (ss_cold)
+     - column 0 in the macro's periphery, extracted column (signoff sim at 7bdc890, section 8)
    * - access_column (column configuration)
      - at most 5 ns at tt, ss_cold, ff_hot
-     - 0.583 ns
-     - 1.077 ns (ss_cold)
-     - one extracted column, sae from a kit buffer on that column alone, output before its isolation gate
+     - 0.858 ns
+     - 1.561 ns (ss_cold)
+     - column 0 in the macro's periphery, extracted column (signoff sim at 7bdc890, section 8)
    * - read_margin, 30 seeds at tt
      - at least 200 mV
      - 992 mV (worst seed, 18)
@@ -318,9 +314,9 @@ where the figure comes from.
      - extracted column
    * - model_access
      - at most 15 %
-     - 2.35 %
-     - 5.47 % (ss_cold)
-     - model, terms and transistor read from one extracted column, sae from a kit buffer on that column alone, output before its isolation gate; against the macro's own read the model is more than 15 % fast (failing)
+     - 1.04 %
+     - 6.89 % (ss_cold)
+     - model, terms from block runs, against the access bench's reads (signoff sim at 7bdc890, section 8)
    * - predictor_heavy (stretch)
      - at most 20 %
      - 8.46 %
@@ -667,108 +663,126 @@ compares the always-on blocks with those of commit d1b4498 on the same decks.
 8. Access time
 ==============
 
-The access time runs from the wordline at 50 % to dout valid, with sae fired
-when the bitlines are split by 100 mV, on one extracted column with the
-wordline driver's schematic on row 0 and row 15, sae through a kit buffer
-onto this column alone and the output taken at the column's port. The access
-model predicts it from block runs at the same corner:
+The access time runs from the selected wordline at 50 % to the dout pin at
+50 %, with the column's sae at 50 % when the bitlines are split by 100 mV.
+The access bench reads rows 0 and 15 of column 0, both data, in the macro's
+own periphery: every pin through a kit buffer and the top level's pin wire,
+the row decoder and the 16 wordline drivers on vddp behind the header, the
+control drivers, and the column's output through its isolation gate onto
+the pin's 4 fF wire, the self-test's inputs and a receiving flip-flop. The
+other 15 columns' loads on sae, pre_n and each wordline, and the
+self-test's largest dout input, are capacitors measured at each corner (at
+tt 13.4 fF of sae, 2.7 fF of pre_n and 2.6 fF of wordline a column, and
+6.6 fF on the worst dout pin). A first run finds the split and the delay
+from the sae source to the column's sae, and the timed read fires sae so
+that the column's sae crosses 50 % at the split.
 
-   t_access = C_bl x dV_sense / I_read + t_sense + t_track
+The access model predicts the same interval from block runs at the same
+corner:
 
-with C_bl the bitline capacitance of the extracted column, dV_sense the
-100 mV split, I_read the read current of the cell on that bitline, t_sense
-the sense amplifier's delay from sae to dout on its real load from a held
-split, and t_track its extra delay from the smaller split that the latch
-nodes hold when sae fires. The latch nodes follow the falling bitline
-through the isolation devices with a lag, so a run with the read cell
-pulling through its open wordline and sae low gives the latch split at the
-moment the bitlines reach dV_sense (dV_latch), and t_track is the sense
-delay from that split less t_sense (``doc/models.rst``).
+   t_access = t_split + t_sense + t_track + t_iso
 
-The table gives the access time of the slowest read (row 0 or row 15, either
-data) at every corner, the model's figure for the same read and its terms.
-They were printed by ``signoff sim signoff/acacia_latch.toml model --corner
-CORNER --out build/sim/model-CORNER`` at commit 4575c5c on the extracted
-column, one run a corner outside CI, and the transistor figures equal those
-of the access bench in the CI run of section 5.
+with t_split the time from the wordline at 50 % until the read cell, whose
+current follows its rising wordline, has taken C_bl x 100 mV from its
+bitline; t_sense the sense amplifier's delay from a held split with sae
+through the control driver carrying 16 columns; t_track its extra delay
+from the smaller split that the latch nodes hold when sae fires; and t_iso
+the isolation gate's delay onto the pin's load (``doc/models.rst``).
+
+The table gives the slowest read at every corner, the model's figure for
+the same read and its terms. They were printed by ``signoff sim
+signoff/acacia_latch.toml model --corner CORNER`` at commit 7bdc890 on the
+extracted column, one run a corner outside CI; the transistor figures are
+the access bench's.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Slowest read
      - Transistors (ns)
      - Model (ns)
      - Error (%)
-     - C_bl (fF)
-     - I_read (uA)
+     - t_split, model / transistors (ps)
      - t_sense (ns)
-     - dV_latch (mV)
      - t_track (ns)
+     - t_iso (ns)
    * - tt
-     - 0.583
-     - 0.570
-     - 2.35
-     - 31.5
-     - 53.8
-     - 0.463
-     - 36.2
-     - 0.048
+     - row 15, q = 1
+     - 0.858
+     - 0.867
+     - 1.04
+     - 158.6 / 138.5
+     - 0.438
+     - 0.028
+     - 0.242
    * - ss_cold
-     - 1.077
-     - 1.018
-     - 5.47
-     - 31.6
-     - 29.2
-     - 0.810
-     - 45.6
-     - 0.100
+     - row 0, q = 0
+     - 1.561
+     - 1.453
+     - 6.89
+     - 199.1 / 195.6
+     - 0.908
+     - 0.087
+     - 0.260
    * - ff_hot
-     - 0.371
-     - 0.369
-     - 0.48
-     - 31.4
-     - 79.5
-     - 0.306
-     - 32.7
-     - 0.024
+     - row 0, q = 1
+     - 0.572
+     - 0.589
+     - 2.93
+     - 111.9 / 94.1
+     - 0.275
+     - 0.015
+     - 0.188
    * - sf_cold
-     - 0.783
-     - 0.757
-     - 3.24
-     - 31.6
-     - 33.5
-     - 0.612
-     - 51.5
-     - 0.051
+     - row 15, q = 0
+     - 1.127
+     - 1.100
+     - 2.39
+     - 157.5 / 156.1
+     - 0.682
+     - 0.044
+     - 0.217
    * - fs_hot
-     - 0.760
-     - 0.733
-     - 3.47
-     - 31.6
-     - 42.0
-     - 0.592
-     - 35.1
-     - 0.067
+     - row 15, q = 1
+     - 1.117
+     - 1.118
+     - 0.06
+     - 197.9 / 171.6
+     - 0.562
+     - 0.040
+     - 0.319
 
-The model is fast at every corner, by 0.48 % to 5.47 %. That agreement
-holds for this one column alone: against the macro's own read, where sae
-passes the control driver to 16 columns, each wordline carries 16 columns
-and dout passes its isolation gate, the model is more than 15 % fast
-(failing).
+The model agrees within 6.89 % at every corner (ss_cold), against the
+specification's 15 %. Its split is long by up to 26 ps and its sense part
+short by up to 110 ps (ss_cold).
 
-The read below is the slowest read of the access bench at ss_cold, the
-slowest corner (row 0, q = 0), from the CI run of section 5.
+The stand-in of the other 15 columns and the self-test was checked once
+against the whole macro. ``make access-macro`` at commit 7bdc890 (outside
+CI, record in ``doc/access_macro.txt``) made the same reads on
+``spice/acacia_latch.spice`` with its 16 extracted columns, header and sleep
+control and the synthesised self-test in reset on its dout pins, every
+column holding the bench's pattern, and took the last of the 16 dout pins.
+The whole macro read 0.861 ns (tt), 1.571 ns (ss_cold), 0.589 ns (ff_hot),
+1.140 ns (sf_cold) and 1.132 ns (fs_hot), so the access bench is fast by
+0.40 % to 2.74 % (ff_hot). Against the whole macro the model is within 7.50
+% (fast, ss_cold).
+
+The read below is the slowest read of the access bench at ss_cold (row 0, q
+= 0), from the access bench run that ``make plot-sense-split`` makes first,
+at commit 7bdc890, drawn by ``plot_read`` of ``doc/plots/plots.py``.
 
 .. image:: plots/read_ss_cold.png
 
 The access bench fires sae when its first run of the same read shows the
 bitlines split by 100 mV. The curve below reruns that read at ss_cold with
-sae fired at 17 times around the bench's own (``make plot-sense-split``,
-extracted column, a run outside CI on 2026-12-26). sae's own edge lifts the
-bitlines by about 20 mV, so the bench's sae meets a split of 114 mV at its
-50 % point. Every read gave the right data for splits from 35 mV to 320 mV.
-The time from sae to dout falls from 1.28 ns at 35 mV to 0.95 ns at the
-bench's firing point and 0.75 ns at 320 mV, with little gain past 250 mV.
+sae fired at 17 times around the bench's own (``make plot-sense-split`` at
+commit 7bdc890, a run outside CI). In the timed read the bench's sae meets a
+split of 121.9 mV at its 50 % point, against the 100 mV of the split run,
+whose sae fires after the window. Every read gave the right data for splits
+from 33.6 mV to 360.6 mV. The time from the column's sae at 50 % to the dout
+pin at 50 % falls from 1.551 ns at 33.6 mV to 1.364 ns at the bench's own
+sae and 1.160 ns at 360.6 mV.
 
 .. image:: plots/sense_split_ss_cold.png
 
@@ -913,14 +927,16 @@ figures are given below.
      - 0
 
 
-The bist_bench runs the self-test in Verilator around the real-number model
-of the macro (``rtl/acacia_latch_model.sv``), whose access time, sense delay
-and critical charges come from block runs of the extracted column that the
-bench makes at tt in the same run. Its 22 cases include the good model, a
-stuck-at cell, a coupling fault between neighbours and a wrong address
-decode, each of which must be reported, and 8 fC strikes at every site,
-which must flip no cell. The routed self-test holds 196 cells, 29 of them registers
-(``doc/self_test.rst``).
+The bist_bench runs the self-test in Verilator around the real-number model of
+the macro (``rtl/acacia_latch_model.sv``). Its access time and its sense
+delay, from the sae pin to the dout pin (1.005 ns at tt at commit 7bdc890,
+against the model's tSD check of 1.875 ns), come from the access bench's reads
+of column 0 in the macro's periphery, and its critical charges from the
+critical-charge runs of the extracted column, both made by the bench at tt in
+the same run. Its 22 cases include the good model, a stuck-at cell, a coupling
+fault between neighbours and a wrong address decode, each of which must be
+reported, and 8 fC strikes at every site, which must flip no cell. The routed
+self-test holds 196 cells, 29 of them registers (``doc/self_test.rst``).
 
 Two planted faults check the bench in the same run: a slip in the March C-
 sequence (``tests/faults/march_slip.patch``) and the cap_cmim at a quarter of

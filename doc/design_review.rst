@@ -365,3 +365,10 @@ one-device leakage runs. The table below keeps one row for each finding.
      - the model bench at every corner in CI, which prints each model term
        beside the same interval of the transistor read; known-answer tests
        of the access equation and the latch split
+   * - 28
+     - one-column access bench and model, 35 % fast at ss_cold against the
+       macro's read
+     - model row failing
+     - column 0 read in the macro's periphery; wordline, sae edge and
+       isolation gate terms
+     - access and model benches, every corner; ``make access-macro``

@@ -828,3 +828,52 @@ It stays in ``signoff/pending`` with both figures. What is left to cut is
 mostly the array deck's own cost, the exit decks' operating points and the
 faults phase's five critical-charge runs of the quarter-area capacitor, two
 at a time.
+
+40. Access model fast against the macro's own read
+==================================================
+
+The model row held at every corner, 0.48 % to 5.47 %, against the access
+bench. Both the access bench and the model's block runs held one extracted
+column whose sae came from a kit buffer on that column alone, whose
+wordline drivers carried that column alone, and whose output was timed at
+the column's port. In the macro, sae passes the control driver, which
+carries all 16 columns' sae load, each wordline carries 16 columns, and
+dout passes the isolation gate onto the pin's wire, the self-test's inputs
+and the receiving flip-flop. The array bench holds the whole macro but
+samples dout at a fixed 1.875 ns after the sae pin, so it never timed a
+read with sae at the split.
+
+Fix, first in the bench. The access bench now reads column 0 in the
+macro's own periphery (``periphery`` in ``acacia/access.py``), with the
+other 15 columns' loads on sae, pre_n and each wordline and the
+self-test's largest dout input as capacitors measured at each corner, each
+the charge that a 0 to vdd edge draws over vdd. At tt these were 13.41 fF
+of sae, 2.67 fF of pre_n and 2.65 fF of wordline a column, and 6.61 fF on
+the worst dout pin. The access time became 0.858 ns at tt (was 0.583 ns)
+and 1.561 ns at ss_cold (was 1.077 ns). Against it the model, unchanged,
+gave 1.018 ns at ss_cold, 34.8 % fast (``signoff sim
+signoff/acacia_latch.toml model --corner ss_cold`` at commit f3514c8).
+
+Fix, then in the model. Each part of the read that the block runs left out
+became a term from a block run at the same corner (``doc/models.rst``): the
+split now follows the cell's current as the wordline rises in the macro,
+the sense runs take sae through the control driver carrying 16 columns,
+and the same runs give the isolation gate's delay onto the pin's load. The
+model row then read 1.04 % (tt), 6.89 % (ss_cold), 2.93 % (ff_hot),
+2.39 % (sf_cold) and 0.06 % (fs_hot) at commit 7bdc890.
+
+The stand-in was checked once against the whole macro (``make access-macro``
+at commit 7bdc890, ``doc/access_macro.txt``): the same reads on the 16
+extracted columns with the header, the sleep control and the synthesised
+self-test took 0.40 % (tt) to 2.74 % (ff_hot) longer than the access bench,
+at about 1800 CPU-s a corner against about 83 CPU-s.
+
+The self-test bench's pin model took its sense delay from the column's sae
+in the one-column read. It now counts from the sae pin, which is what the
+pin model waits for: 1.005 ns at tt. The pin model still checked that
+against a tSD of 1.0 ns, from before the datasheet's tSD became 1.875 ns
+(section 9), and against the access time, which a sense delay from the pin
+may exceed, since the sae pin that fires the columns at the split rises
+before the wordline reaches 50 %. Its tSD is now the datasheet's 1.5
+phases, and the second check is gone; bist_bench then passed its 22 runs
+at tt.

@@ -10,24 +10,43 @@ Models
 1. Access model
 ===============
 
-The access model gives the read access time of one column driven as its
-block runs drive it (sae from a kit buffer on that column alone, each
-wordline driver carrying that column, the output at the column's port), not
-of the macro, as the time that the read cell takes to split the bitlines by
-dV_sense, followed by the delay of the sense amplifier from a held split,
-and by the delay that the latch loses because its nodes trail a bitline that
-is still falling when sae fires:
+The access model gives the read access time of column 0 of the macro, from
+the selected wordline at 50 % to the dout pin at 50 % with the column's sae
+at 50 % when the bitlines are split by dV_sense, as the time that the read
+cell takes to split the bitlines while its wordline rises, followed by the
+delay of the sense amplifier from a held split on the macro's sae edge, by
+the delay that the latch loses because its nodes trail a bitline that is
+still falling when sae fires, and by the isolation gate's delay onto the
+dout pin's load:
 
 ::
 
-    t_access = C_bl x dV_sense / I_read + t_sense + t_track
+    t_access = t_split + t_sense + t_track + t_iso
+
+    integral from the wordline's start to t_wl50 + t_split of
+        I_read x g(V_wl(t)) dt  =  C_bl x dV_sense
 
     t_track  = t_sense(dV_latch) - t_sense
 
-The equation is ``access_time`` in ``acacia/access_model.py``. Each term is
-taken from its own run of the extracted column at the corner of the
-comparison, as the table below lists. Every run holds the column with its 16
-wordline drivers, the kit's pin buffers and the flip-flop on dout, and sets
+with g(V) the read cell's current at wordline level V as a part of I_read,
+and V_wl(t) the read row's wordline in the macro, which reaches 50 % at
+t_wl50. For a wordline that steps at its 50 % point, t_split is
+C_bl x dV_sense / I_read. The equations are ``access_time`` and
+``bitline_split`` in ``acacia/access_model.py``.
+
+Each term is taken from its own run at the corner of the comparison, as the
+table below lists. The runs that hold the periphery place the extracted
+column as column 0 in the macro's own periphery, as the access bench does
+(``periphery`` in ``acacia/access.py``): every pin through a kit buffer on
+vdd and the top level's pin wire, the row decoder and the 16 wordline
+drivers on vddp behind the power header, the released clamps, the control
+drivers, and the column's output through its isolation gate, with ready
+high, onto the dout pin's 4 fF wire, the synthesised self-test's inputs and
+a receiving flip-flop. The other 15 columns' loads on sae, pre_n and each
+wordline, and the self-test's largest dout input, are capacitors, each the
+charge that a 0 to vdd edge draws over vdd in the loads runs of the same
+corner (the extracted column with ideal sources on its ports, and the
+self-test in reset with its 16 dout inputs rising together). Every run sets
 the stored pattern of the access bench (the read cell holds the data, every
 other cell the opposite value).
 
@@ -41,28 +60,36 @@ other cell the opposite value).
    * - C_bl
      - small-signal current into the discharged bitline at 100 MHz, over
        omega
-     - precharge off, every wordline low, both bitlines held at vdd, with
-       the device capacitance of the MOS models included
-   * - I_read
-     - 1 ns transient from the stored pattern
-     - wordline of the read row high through its driver, both bitlines held
-       at vdd, current out of the discharged bitline once the cell has
-       settled, and the run fails unless the cell kept its data
+     - in the periphery, precharge off, every wordline low, both bitlines
+       held at vdd, with the device capacitance of the MOS models included
+   * - I_read, g(V)
+     - 5.5 ns transient of the column alone, its read row's wordline driven
+       by a source from 0 V at 0.5 ns to vdd at 4.5 ns and held
+     - both bitlines held at vdd, precharge off, sae low; the current out of
+       the discharged bitline's source against the wordline level, I_read
+       at its end, and the run fails unless the cell kept its data
+   * - V_wl(t)
+     - 3 ns transient in the periphery, wl_en rising through its pin buffer
+     - the decoder and the read row's wordline driver carrying this column
+       and the other 15 columns' load, precharge off, sae low
    * - dV_sense
      - none
      - 100 mV, the split at which the access bench fires sae
-   * - t_sense
-     - 3.3 ns transient with sae rising through its pin buffer
+   * - t_sense, t_iso
+     - 3.3 ns transient in the periphery, sae rising through its pin buffer
+       and the control driver carrying the other 15 columns
      - every wordline low, the discharged bitline and the latch node behind
        its isolation device set dV_sense below vdd, the other pair at vdd,
-       dout preset to the opposite value, delay from sae at 50 % to dout at
-       50 %, and the run fails unless both preset splits are within 10 mV
+       dout preset to the opposite value; t_sense from the column's sae at
+       50 % to the column's output at 50 %, t_iso from there to the dout
+       pin at 50 %, and the run fails unless both preset splits are within
+       10 mV
    * - dV_latch
-     - 1 ns transient, the tracking run
-     - wordline of the read row high through its driver, both bitlines and
-       both latch nodes released from vdd, sae held low, split of the latch
-       nodes at the moment the bitline split first reaches dV_sense, and the
-       run fails unless it lies between 0 and dV_sense + 10 mV
+     - 1 ns transient in the periphery, the tracking run
+     - wordline of the read row high, both bitlines and both latch nodes
+       released from vdd, sae held low, split of the latch nodes at the
+       moment the bitline split first reaches dV_sense, and the run fails
+       unless it lies between 0 and dV_sense + 10 mV
    * - t_sense(dV_latch)
      - the t_sense run from a split of dV_latch
      - both bitlines and both latch nodes preset to dV_latch, since a held
@@ -76,24 +103,18 @@ follows the bitline split through the isolation resistance as an RC network
 follows a ramp. When sae fires at a bitline split of dV_sense, the latch
 therefore starts from a smaller split, and a latch that starts from less
 takes longer to regenerate. The t_sense run holds the split still, so its
-latch starts from the full dV_sense and the term is missing there. In the
-tracking run at ss_cold the latch split reached 100 mV 84 ps after the
-bitline split, and held 45.6 mV when the bitlines were 100 mV apart. The
-access bench's slowest read at ss_cold, rerun with the latch nodes saved
-(the same deck, outside any bench), showed the same lag: 114 mV on the
-bitlines and 30.0 mV on the latch nodes at sae's 50 % point, against
-95.9 mV in the t_sense run.
+latch starts from the full dV_sense and the term is missing there.
 
-The ``model`` bench also runs the transistor read with the access bench's own
-definition, from the wordline at 50 % to dout at 50 % with sae at the 100 mV
-split, over rows 0 and 15 and both data. It takes the slowest of the four
-reads, computes the model for that row and data, and prints
-``access_error_pct``, the difference over the transistor figure. Beside each
-term it prints the same interval of that read. The split interval
+The ``model`` bench also runs the transistor read of the access bench, over
+rows 0 and 15 and both data. It takes the slowest of the four reads,
+computes the model for that row and data, and prints ``access_error_pct``,
+the difference over the transistor figure. Beside each part of the model it
+prints the same interval of that read. The split interval
 (``split_transistor_ps``) runs from the wordline at 50 % to the 100 mV split
 in the access bench's first run, which fires sae late so that its edge
 leaves the bitlines alone. The sense interval (``sense_transistor_ps``) runs
-from sae at 50 % to dout at 50 % in the timed read. sae reaches 50 % within
+from the column's sae at 50 % to the dout pin at 50 % in the timed read, and
+the model's sense part is t_sense + t_track + t_iso. sae reaches 50 % within
 10 ps of the split, so the two intervals add up to the access time within
 that.
 
@@ -101,10 +122,11 @@ that.
 -----------
 
 The figures below were printed by ``signoff sim signoff/acacia_latch.toml
-model --corner CORNER --out build/sim/model-CORNER`` at commit 4575c5c, one
-run a corner, on the Magic extraction (capacitance only) of the column with
-the wordline driver's schematic. They come from no CI run. The first table
-gives the terms.
+model --corner CORNER`` at commit 7bdc890, one run a corner, on the Magic
+extraction (capacitance only) of the column with the periphery's
+schematics. They come from no CI run. The first table gives the terms;
+t_wl is t_split less C_bl x dV_sense / I_read, the delay that the rising
+wordline adds to the split.
 
 .. list-table::
    :header-rows: 1
@@ -113,44 +135,56 @@ gives the terms.
      - Read
      - C_bl (fF)
      - I_read (uA)
+     - t_wl (ps)
      - t_sense (ps)
      - dV_latch (mV)
      - t_track (ps)
+     - t_iso (ps)
    * - tt
-     - row 0, data 0
-     - 31.51
-     - 53.78
-     - 462.6
-     - 36.18
-     - 48.4
+     - row 15, data 1
+     - 31.17
+     - 25.82
+     - 37.9
+     - 437.7
+     - 49.92
+     - 28.4
+     - 241.9
    * - ss_cold
      - row 0, data 0
      - 31.64
      - 29.22
-     - 809.6
-     - 45.64
-     - 100.4
+     - 90.8
+     - 908.1
+     - 45.54
+     - 86.5
+     - 259.8
    * - ff_hot
-     - row 15, data 0
-     - 31.40
-     - 79.55
-     - 306.2
-     - 32.74
-     - 23.5
+     - row 0, data 1
+     - 31.05
+     - 34.37
+     - 21.5
+     - 274.7
+     - 48.66
+     - 14.7
+     - 187.9
    * - sf_cold
-     - row 0, data 0
+     - row 15, data 0
      - 31.57
-     - 33.52
-     - 612.3
-     - 51.46
-     - 50.8
+     - 33.51
+     - 63.3
+     - 681.6
+     - 51.36
+     - 43.9
+     - 216.6
    * - fs_hot
-     - row 0, data 0
-     - 31.58
-     - 41.97
-     - 591.5
-     - 35.11
-     - 66.6
+     - row 15, data 1
+     - 31.23
+     - 20.53
+     - 45.7
+     - 561.9
+     - 47.05
+     - 39.5
+     - 318.5
 
 The second table sets each part of the model beside the same interval of the
 transistor read, and gives the margin to the specification's 15 %.
@@ -165,46 +199,41 @@ transistor read, and gives the margin to the specification's 15 %.
      - Error (%)
      - Margin (points)
    * - tt
-     - 58.6 / 63.8
-     - 511.1 / 518.6
-     - 0.5696 / 0.5833
-     - 2.345
-     - 12.655
+     - 158.6 / 138.5
+     - 708.0 / 717.7
+     - 0.8667 / 0.8577
+     - 1.043
+     - 13.957
    * - ss_cold
-     - 108.3 / 121.5
-     - 910.0 / 954.1
-     - 1.0182 / 1.0772
-     - 5.472
-     - 9.528
+     - 199.1 / 195.6
+     - 1254.3 / 1364.5
+     - 1.4534 / 1.5610
+     - 6.893
+     - 8.107
    * - ff_hot
-     - 39.5 / 41.5
-     - 329.6 / 329.0
-     - 0.3691 / 0.3709
-     - 0.481
-     - 14.519
+     - 111.9 / 94.1
+     - 477.3 / 477.3
+     - 0.5892 / 0.5724
+     - 2.931
+     - 12.069
    * - sf_cold
-     - 94.2 / 106.8
-     - 663.2 / 675.1
-     - 0.7573 / 0.7827
-     - 3.239
-     - 11.761
+     - 157.5 / 156.1
+     - 942.2 / 969.3
+     - 1.0997 / 1.1267
+     - 2.394
+     - 12.606
    * - fs_hot
-     - 75.2 / 80.8
-     - 658.1 / 677.9
-     - 0.7334 / 0.7597
-     - 3.471
-     - 11.529
+     - 197.9 / 171.6
+     - 920.0 / 944.6
+     - 1.1178 / 1.1172
+     - 0.055
+     - 14.945
 
-The model is still fast at every corner, with the least margin at ss_cold.
-The split term is low by 2 to 13 ps, because the read current is taken with
-the wordline fully high while the cell in a read starts on a rising
-wordline. The sense term is low by up to 44 ps (ss_cold). The tracking run
-holds sae low, while in the read sae's rising edge already narrows the
-isolation devices in the 50 ps before its 50 % point, so the latch in the
-read tracks less (30.0 mV at ss_cold against the run's 45.6 mV). A tracking
-run with sae rising at the split is not possible at every corner, because
-the split takes 40 ps at ff_hot from the release and sae's pin buffer alone
-takes 70 ps.
+The model's split is long by 1 to 26 ps, and its sense part short by up to
+110 ps (ss_cold). The cell run ramps the wordline over 4 ns, so the cell's
+nodes follow each wordline level, and the tracking run holds sae low while
+in the read sae's edge from the control driver is already rising; neither
+difference was traced further here.
 
 2. Separatrix predictor
 =======================
@@ -350,3 +379,8 @@ section 11). At commit 4575c5c, with the tracking run and the second sense
 run added, the model bench took 77 to 84 CPU-s a corner (user and system,
 ``/usr/bin/time`` around the commands of section 1.1, three corners at a
 time at nice 19 beside other work). The predictor was not measured again.
+At commit 7bdc890, with the reads in the macro's periphery and the two loads
+runs, the model bench took 111 CPU-s at tt and the access bench 83 CPU-s (user
+and system, ``/usr/bin/time`` around ``signoff sim ... --corner tt``, beside
+other work); the loads run of the self-test alone takes about 10 s of that.
+The other corners were not timed.

@@ -83,16 +83,18 @@ def plot_read(run, png):
     if not match:
         raise MissingRun(f"{log}: no worst case")
     case, row = match.group(1), int(match.group(2))
-    names = [f"v(wl{row})", "v(bl)", "v(blb)", "v(sae)", "v(dout)"]
+    names = [f"v(wl{row})", "v(bl)", "v(blb)", "v(sae_pin)", "v(sae)", "v(sense)", "v(dout)"]
+    labels = [f"wl{row}", "bl", "blb", "sae pin", "sae, column", "column output", "dout pin"]
     table = waveform.read_table(folder / f"read_{case}.txt", names)
     time = table["time"] * 1e9
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for name, label in zip(names, [f"wl{row}", "bl", "blb", "sae", "dout"]):
+    for name, label in zip(names, labels):
         axis.plot(time, table[name], label=label, linewidth=1.2)
-    axis.set_xlim(1.0, 4.0)
+    axis.set_xlim(1.0, 4.5)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title(f"Read of row {row} at {READ_CORNER}, extracted column ({case})")
+    axis.set_title(f"Read of row {row} at {READ_CORNER}, column 0 in the macro's periphery "
+                   f"({case})", fontsize=9)
     axis.legend(loc="center right", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -111,7 +111,7 @@ The array bench reads every bit at that one sample, which lies 1.875 ns after sa
 
 ## 3. Results
 
-Every figure below comes from one CI run: `.ci/run` on a clean clone of commit ccd1ca0 on 2026-12-26, which ran `signoff run signoff/acacia_latch.toml` at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and `signoff run signoff/column.toml`. The column in every transistor figure is its Magic extraction (capacitance only) from `build/gds/column.gds`, drawn with split supplies. The row decoder, the wordline and control drivers, the sleep circuits, the kit's pin buffers and the synthesised self-test and pin multiplexer are simulated from their netlists. The verdicts were SIGNOFF OPEN for acacia_latch, with every failing item on `signoff/pending`, and SIGNOFF PASS for column. The datasheet (`doc/datasheet.rst`) carries the same figures with more detail.
+Every figure below comes from one CI run: `.ci/run` on a clean clone of commit ccd1ca0 on 2026-12-26, which ran `signoff run signoff/acacia_latch.toml` at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and `signoff run signoff/column.toml`. The column in every transistor figure is its Magic extraction (capacitance only) from `build/gds/column.gds`, drawn with split supplies. The row decoder, the wordline and control drivers, the sleep circuits, the kit's pin buffers and the synthesised self-test and pin multiplexer are simulated from their netlists. The verdicts were SIGNOFF OPEN for acacia_latch, with every failing item on `signoff/pending`, and SIGNOFF PASS for column. The access_time, access_column and model_access figures are the exception: the access bench now reads column 0 as the macro drives and loads it (`doc/models.rst`, section 1), so they come from `signoff sim signoff/acacia_latch.toml access` and `model --corner CORNER` at commit 7bdc890, one run a corner, on the same extracted column. The datasheet (`doc/datasheet.rst`) carries the same figures with more detail.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -126,11 +126,11 @@ Every figure below comes from one CI run: `.ci/run` on a clean clone of commit c
 | qcrit_p2_typical (stretch) | at least 12 fC at tt | 19.9 fC | | extracted column |
 | standby_typical | at most 200 nA at tt | 61.4 nA (q = 1; 53.5 nA with q = 0) | | whole macro with the self-test logic, vdd and vdda, extracted columns |
 | standby_fast_hot | at most 2500 nA at ff_hot | | 2125 nA (q = 1; 1933 nA with q = 0), 15.0 % under the limit | whole macro with the self-test logic, vdd and vdda, extracted columns |
-| access_time | at most 5 ns | 0.583 ns | 1.077 ns (ss_cold) | one extracted column, sae from a kit buffer on that column alone, output before its isolation gate |
-| access_column (column.toml) | at most 5 ns at tt, ss_cold, ff_hot | 0.583 ns | 1.077 ns (ss_cold) | one extracted column, sae from a kit buffer on that column alone, output before its isolation gate |
+| access_time | at most 5 ns | 0.858 ns | 1.561 ns (ss_cold) | column 0 in the macro's periphery, the other 15 columns and the self-test as loads measured at each corner (signoff sim at 7bdc890) |
+| access_column (column.toml) | at most 5 ns at tt, ss_cold, ff_hot | 0.858 ns | 1.561 ns (ss_cold) | the access bench's reads, as access_time |
 | read_margin (30 seeds at tt) | at least 200 mV | 992 mV (worst seed, 18) | | extracted column |
 | read_errors (30 seeds at tt) | 0 bits | 0 | | extracted column |
-| model_access | at most 15 % | 2.3 % | 5.5 % (ss_cold) | model, terms and transistor read from one extracted column, sae from a kit buffer on that column alone, output before its isolation gate; against the macro's own read the model is more than 15 % fast (failing) |
+| model_access | at most 15 % | 1.0 % | 6.9 % (ss_cold) | model, terms from block runs at each corner, against the access bench's reads (signoff sim at 7bdc890) |
 | predictor_heavy (stretch) | at most 20 % | 8.5 % | 14.4 % (ff_hot) | model, against the extracted column |
 | predictor_light (stretch) | 0 sites | 0 | 1 site (sf_cold), missed | model, against the extracted column |
 | bist_bench | 0 failed runs | 0 of 22 | | RTL around the macro model |
@@ -156,7 +156,7 @@ The deep-sleep mode has rows of the project's own in the same configuration. The
 | retention_hold (0.907 V, 30 seeds at tt) | 0 cells | 0 | | extracted column |
 | bist_wake_unknown, bist_wake_done | 0 | 0, 0 | | RTL |
 
-The critical charge is found on row 0 of the column in standby, with the wordline driver's schematic on its wordline. The column's access bench drives row 0 and row 15 through a wordline driver. signoff's own table (`build/signoff/acacia_latch/spec/table.md`) labels every transistor row of the macro's configuration "met on the schematic", although the column netlist that it simulated (`build/signoff/acacia_latch/netlists/column.spice`) is the Magic extraction. The column's own configuration labels its row "layout". The missed rows are listed in `signoff/pending` with their figures: the stretch row predictor_light, which gates nothing, and the deep-sleep current at ff_hot, where the cells alone draw 511.9 nA from vdda in the hold. One cell in each state at V_RET draws 5.48 nA at ff and 70 C whether the bitlines sit at 0 V or are held at vdda (`make cell-leakage`), so the 256 cells alone exceed the 500 nA budget and the row stays unmet with its analysis in its `out_of_reach` (`doc/failures.rst`, section 30).
+The critical charge is found on row 0 of the column in standby, with the wordline driver's schematic on its wordline. The access bench reads row 0 and row 15 of column 0 through the macro's decoder and wordline drivers. signoff's own table (`build/signoff/acacia_latch/spec/table.md`) labels every transistor row of the macro's configuration "met on the schematic", although the column netlist that it simulated (`build/signoff/acacia_latch/netlists/column.spice`) is the Magic extraction. The column's own configuration labels its row "layout". The missed rows are listed in `signoff/pending` with their figures: the stretch row predictor_light, which gates nothing, and the deep-sleep current at ff_hot, where the cells alone draw 511.9 nA from vdda in the hold. One cell in each state at V_RET draws 5.48 nA at ff and 70 C whether the bitlines sit at 0 V or are held at vdda (`make cell-leakage`), so the 256 cells alone exceed the 500 nA budget and the row stays unmet with its analysis in its `out_of_reach` (`doc/failures.rst`, section 30).
 
 The faults phase took 267 s for the macro and 6 s for the column, and every planted fault was caught. The quarter-area capacitor failed qcrit_n2 and, through the model bench's own block run, bist_bench, the sense-amplifier wiring slip failed access_time with every read wrong, the March C- slip failed bist_bench, and the layout slip failed the column's LVS. The two slips of the deep-sleep mode are aimed at short benches that hold the sleep circuits, the row and control periphery and one extracted column: the clamps released with sleep failed wordline_exit_short, and the header gate taken from the wrong stage of the sleep control, which leaves the header on in deep sleep, failed deep_sleep_short_typical (`doc/failures.rst`, sections 31 and 32).
 
@@ -180,7 +180,7 @@ make test
 
 On the same fresh clone, right after `make typical`, it passed 479 tests in 9 s.
 
-`make gds` draws the column into `build/gds/column.gds`, `make signoff` runs the whole sign-off of the macro, `make sim BENCH=qcrit CORNER=ff_hot` runs one bench at one corner, `make crossings` runs the block benches at the crossing corners of `doc/crossings.rst`, and `.ci/run` is what CI runs on a clean clone. `make netlists` builds the kit-cell netlists of the self-test and pin multiplexer that the decks hold, `make bist-sequence` and `make bist-reset` run the self-test's testbenches in Icarus, and `make bist-flow` runs it through Yosys and OpenROAD. `make cosim` runs the whole March C- of the self-test through d_cosim and Verilator on the transistor array at tt (about 45 minutes on one core, outside CI), and `make cosim-short` its first element. `make drv` and `make qcrit-vdda` run the two searches that choose V_RET (the data retention voltage over 30 seeds, and the critical charge against vdda) and record them in `doc/retention_drv.txt` and `doc/retention_qcrit.txt`, and `make bist-wake` runs the self-test's wake test in Icarus. `make cell-leakage` holds one cell in each state at V_RET with the wordline low, the bitlines at 0 V and held at vdda, at tt and ff_hot, and records the currents in `doc/retention_leakage.txt`. `make current-blocks` runs the standby deck and the exit from vddp at 0 V on the metered copy of the top level (`standby_blocks`, `sleep_exit_blocks`) at tt and ff_hot, and records the current by block of datasheet section 7.1 in `doc/current_blocks.txt`; CI runs the rows' decks on the plain top level, because the meters nearly triple the exit deck's Newton iterations. `make qcrit-nocap` runs the critical-charge bench on a copy of the cell without its cap_cmim, for the datasheet's comparison, and `python3 doc/plots/plots.py --run build/signoff/acacia_latch` draws the datasheet's plots from a sign-off run. `make plot-sleep-exit` runs the exit from deep sleep with vddp at 0 V (`sleep_exit_zero`) at one corner, reruns its deck with vddp, wl0, ready, sleep and the header current written out, and draws `doc/plots/sleep_exit_tt.png` (for CORNER=tt) with `doc/plots/sleep_exit.py`. `make plot-sense-split` reruns the slowest read of the access bench at ss_cold with sae fired at 17 bitline splits and draws `doc/plots/sense_split_ss_cold.png` with `doc/plots/sense_split.py`. `python3 -m acacia.layout_rules build/gds/column.gds column` prints the margins of two of the kit's rules on the drawn column (the substrate-tie distance LU.b and the space beside wide lines), which CI prints too. The kit's DRC deck, run by signoff, stays the gate for those rules.
+`make gds` draws the column into `build/gds/column.gds`, `make signoff` runs the whole sign-off of the macro, `make sim BENCH=qcrit CORNER=ff_hot` runs one bench at one corner, `make crossings` runs the block benches at the crossing corners of `doc/crossings.rst`, and `.ci/run` is what CI runs on a clean clone. `make netlists` builds the kit-cell netlists of the self-test and pin multiplexer that the decks hold, `make bist-sequence` and `make bist-reset` run the self-test's testbenches in Icarus, and `make bist-flow` runs it through Yosys and OpenROAD. `make cosim` runs the whole March C- of the self-test through d_cosim and Verilator on the transistor array at tt (about 45 minutes on one core, outside CI), and `make cosim-short` its first element. `make drv` and `make qcrit-vdda` run the two searches that choose V_RET (the data retention voltage over 30 seeds, and the critical charge against vdda) and record them in `doc/retention_drv.txt` and `doc/retention_qcrit.txt`, and `make bist-wake` runs the self-test's wake test in Icarus. `make cell-leakage` holds one cell in each state at V_RET with the wordline low, the bitlines at 0 V and held at vdda, at tt and ff_hot, and records the currents in `doc/retention_leakage.txt`. `make current-blocks` runs the standby deck and the exit from vddp at 0 V on the metered copy of the top level (`standby_blocks`, `sleep_exit_blocks`) at tt and ff_hot, and records the current by block of datasheet section 7.1 in `doc/current_blocks.txt`; CI runs the rows' decks on the plain top level, because the meters nearly triple the exit deck's Newton iterations. `make qcrit-nocap` runs the critical-charge bench on a copy of the cell without its cap_cmim, for the datasheet's comparison, and `python3 doc/plots/plots.py --run build/signoff/acacia_latch` draws the datasheet's plots from a sign-off run. `make plot-sleep-exit` runs the exit from deep sleep with vddp at 0 V (`sleep_exit_zero`) at one corner, reruns its deck with vddp, wl0, ready, sleep and the header current written out, and draws `doc/plots/sleep_exit_tt.png` (for CORNER=tt) with `doc/plots/sleep_exit.py`. `make access-macro` makes the access bench's reads on the whole macro beside its stand-in of column 0 at every corner, outside CI, and records both access times in `doc/access_macro.txt`. `make plot-sense-split` reruns the slowest read of the access bench at ss_cold with sae fired at 17 bitline splits and draws `doc/plots/sense_split_ss_cold.png` with `doc/plots/sense_split.py`. `python3 -m acacia.layout_rules build/gds/column.gds column` prints the margins of two of the kit's rules on the drawn column (the substrate-tie distance LU.b and the space beside wide lines), which CI prints too. The kit's DRC deck, run by signoff, stays the gate for those rules.
 
 ## 5. Tools
 
