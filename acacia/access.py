@@ -6,7 +6,7 @@ import pathlib
 import re
 
 from acacia import logic_ports, nodes, waveform
-from acacia.ngspice import SimulationError, parse_measures
+from acacia.ngspice import SimulationError, parse_measures, wrapped
 
 ROWS            = 16
 SPLIT           = 0.100       # dV_sense at which sae reaches 50 %
@@ -307,16 +307,6 @@ def selftest_load_deck(preamble, vdd, title):
     for bit in range(COLUMNS):
         out.append(f".meas tran q_dout{bit} integ i(Vdout{bit}) from={start:.4e} to={end:.4e}")
     return "\n".join(out + [".end", ""])
-
-
-def wrapped(first, words):
-    lines, line = [], first
-    for word in words:
-        if len(line) + len(word) + 1 > 78:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    return lines + [line]
 
 
 LOAD_RUNS = {"loads_column": [f"q_{name}" for name in LOAD_ORDER],

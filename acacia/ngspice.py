@@ -119,3 +119,19 @@ def parse_measures(text, expected):
         except ValueError:
             raise SimulationError(f"measure {name} reads {found[name]!r}") from None
     return values
+
+
+# ============================================================================
+# Netlist lines
+# ============================================================================
+
+def wrapped(first, words):
+    """An instance line from its first word and the rest, continued with +
+    lines of at most 78 characters."""
+    lines, line = [], first
+    for word in words:
+        if len(line) + len(word) + 1 > 78:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    return lines + [line]

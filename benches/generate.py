@@ -12,6 +12,7 @@ HERE = pathlib.Path(__file__).parent
 
 sys.path.insert(0, str(HERE.parent))
 from acacia import logic_ports, nodes  # noqa: E402
+from acacia.ngspice import wrapped  # noqa: E402
 
 # Datasheet pin timing, ns from the start of each operation. Every edge
 # lies on a grid of four equal phases and every interval is a minimum, so
@@ -87,16 +88,6 @@ def sleep_state_ic(instance, ready, state, vdd="{vdd}"):
     lines = [f".ic v({instance}.{node})={vdd if level else 0}" for node, level in state]
     high = dict(state)["clamp"] == 0
     return lines + [f".ic v({ready})={vdd if high else 0}"]
-
-
-def wrapped(first, words):
-    lines, line = [], first
-    for word in words:
-        if len(line) + len(word) + 1 > 78:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    return lines + [line]
 
 
 def transient(count, uic=False, method=None):
