@@ -877,3 +877,12 @@ may exceed, since the sae pin that fires the columns at the split rises
 before the wordline reaches 50 %. Its tSD is now the datasheet's 1.5
 phases, and the second check is gone; bist_bench then passed its 22 runs
 at tt.
+
+The reads in the periphery cost about twice as much as the one-column reads
+(one timed read of row 15, q = 1, at tt took 10.6 s and 11.7 s of CPU in two
+runs of its deck, against 6.7 s for the one-column deck of 7d64f51), and
+each access, model and self-test bench run adds the two loads runs, about 11
+s. A clean clone of 4a6f503 took 1716 s wall and 12424 CPU-s in CI, against
+1444 s and 10123 CPU-s for 7d64f51 run alone on the same machine; the decks
+that the change leaves alone also ran 10 % to 37 % longer a bench in that
+run, so not all of the difference is the change's.
