@@ -231,9 +231,9 @@ def analysis(vectors, title):
 
 # The loads runs hold column 0 alone with ideal sources on its ports, and the
 # self-test alone in reset. In the first, pre_n, then the wordline of the
-# read row, then sae rise in turn, as in a read; in the second, each of the
-# self-test's dout inputs rises in turn. Each source's charge over its
-# window is the port's load.
+# read row, then sae rise in turn, as in a read, one edge a slot; in the
+# second, the self-test's 16 dout inputs rise together in one slot. Each
+# source's charge over its slot's window is the port's load.
 LOAD_SLOT = 0.5e-9
 LOAD_ORDER = ("pre_n", "wl", "sae")
 LOAD_SOURCES = {"pre_n": "Vpre", "wl": "Vwl", "sae": "Vsae"}
@@ -246,12 +246,12 @@ def load_window(index):
 
 
 def load_analysis(windows):
-    """Transient through the last window, with the charge of each (measure,
-    source) in its window."""
-    stop = len(windows) * LOAD_SLOT
+    """Transient through the last slot, with the charge of each (measure,
+    source, slot) in that slot's window."""
+    stop = (max(slot for _, _, slot in windows) + 1) * LOAD_SLOT
     lines = ["* analysis", f".tran {PRINT_STEP:.0e} {stop:.4e} 0 {STEP:.0e}"]
-    for index, (name, source) in enumerate(windows):
-        start, end = load_window(index)
+    for name, source, slot in windows:
+        start, end = load_window(slot)
         lines.append(f".meas tran {name} integ i({source}) from={start:.4e} to={end:.4e}")
     return lines + [".end", ""]
 
@@ -276,7 +276,8 @@ def column_load_deck(preamble, vdd, row, data, title, flat=False):
             f"Xcol {ports} pre_n we sae din sense bl blb vdda vdd vss column",
             ""]
     out += cell_lines(column, row, data, vdd)
-    out += load_analysis([(f"q_{name}", LOAD_SOURCES[name]) for name in LOAD_ORDER])
+    out += load_analysis([(f"q_{name}", LOAD_SOURCES[name], slot)
+                          for slot, name in enumerate(LOAD_ORDER)])
     return "\n".join(out)
 
 
@@ -301,12 +302,8 @@ def selftest_load_deck(preamble, vdd, title):
         out.append(step_source(f"Vdout{bit}", f"bist_dout{bit}", 0.5 * LOAD_SLOT, vdd))
     out += wrapped("Xbist", pins + ["vdd", "vss", "acacia_bist"])
     out.append("")
-    stop = LOAD_SLOT
-    start, end = load_window(0)
-    out += ["* analysis", f".tran {PRINT_STEP:.0e} {stop:.4e} 0 {STEP:.0e}"]
-    for bit in range(COLUMNS):
-        out.append(f".meas tran q_dout{bit} integ i(Vdout{bit}) from={start:.4e} to={end:.4e}")
-    return "\n".join(out + [".end", ""])
+    out += load_analysis([(f"q_dout{bit}", f"Vdout{bit}", 0) for bit in range(COLUMNS)])
+    return "\n".join(out)
 
 
 LOAD_RUNS = {"loads_column": [f"q_{name}" for name in LOAD_ORDER],

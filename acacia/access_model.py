@@ -84,7 +84,7 @@ def cell_curve(table, row, data, vdd, flat):
     """(wordline volts, current as a part of I_read) over the wordline
     ramp of the cell run, and I_read in A at the wordline's full level
     after the ramp, once the cell has kept its data."""
-    line, _ = discharged_bitline(data)
+    discharged_bitline(data)
     column = nodes.Column("xcol", flat)
     time = table["time"]
     end = time[-1]

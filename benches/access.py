@@ -77,15 +77,16 @@ def simulate(bench, row, data, sense_at, kind, found):
     return waveform.read_table(bench.folder / f"{title}.txt", access.columns(row))
 
 
-def timed_read(bench, row, data, found):
+def timed_read(bench, row, data, found, run=simulate, label=""):
     """Split run, then the timed read with the column's sae at 50 % when
     the bitlines are split by 100 mV. Returns the timed read's table, or
-    None when the bitlines never split by 100 mV within the window."""
-    name = access.case_name(row, data)
+    None when the bitlines never split by 100 mV within the window. run
+    makes one read, with simulate's arguments, and label leads the log."""
+    name = label + access.case_name(row, data)
     vdd = bench.vdd
 
     # split run
-    table = simulate(bench, row, data, access.LATE_SENSE, "split", found)
+    table = run(bench, row, data, access.LATE_SENSE, "split", found)
     wordline = access.wordline_time(table, row, vdd)
     split = access.split_time(table, row, vdd)
     if split is None:
@@ -96,7 +97,7 @@ def timed_read(bench, row, data, found):
         f"sae source to column {delay * 1e12:.1f} ps")
 
     # timed read
-    table = simulate(bench, row, data, split - delay, "read", found)
+    table = run(bench, row, data, split - delay, "read", found)
     sense = access.sense_time(table, vdd)
     if abs(sense - split) > access.SENSE_TOLERANCE:
         raise ngspice.SimulationError(

@@ -77,9 +77,11 @@ def macro_deck(text, vdd, row, data, sense_at, title, flat):
     return "\n".join(out)
 
 
-def simulate(bench, row, data, sense_at, kind):
-    """A read on the whole macro. The table carries the access bench's
-    names for column 0 and dout1 to dout15 besides."""
+def simulate(bench, row, data, sense_at, kind, found=None):
+    """A read on the whole macro, with the arguments of the access bench's
+    simulate; the whole macro needs no lumped loads, so found is unused.
+    The table carries the access bench's names for column 0 and dout1 to
+    dout15 besides."""
     title = f"macro_{kind}_{access.case_name(row, data)}"
     flat = nodes.is_flat(bench.netlist.read_text())
     text = macro_deck(access_bench.preamble(bench, whole=True), bench.vdd, row, data, sense_at, title, flat)
@@ -97,28 +99,17 @@ def simulate(bench, row, data, sense_at, kind):
 def measure_macro(bench, row, data):
     """Split run and timed read, as the access bench makes them, with the
     access time of the last of the 16 dout pins."""
-    name = access.case_name(row, data)
-    vdd = bench.vdd
-    table = simulate(bench, row, data, access.LATE_SENSE, "split")
-    split = access.split_time(table, row, vdd)
-    if split is None:
-        log(f"macro {name}: no 100 mV split within the window")
+    table = access_bench.timed_read(bench, row, data, None, simulate, "macro ")
+    if table is None:
         return access.WINDOW
-    delay = access.buffer_delay(table, access.LATE_SENSE, vdd)
-    table = simulate(bench, row, data, split - delay, "read")
-    sense = access.sense_time(table, vdd)
-    if abs(sense - split) > access.SENSE_TOLERANCE:
-        raise ngspice.SimulationError(f"macro {name}: sae reached 50 % at "
-                                      f"{sense * 1e9:.3f} ns, not at {split * 1e9:.3f} ns")
     times = []
     for column in range(COLUMNS):
         copy = dict(table)
         if column:
             copy["v(dout)"] = table[f"v(dout{column})"]
-        times.append(access.access_time(copy, row, data, vdd))
-    log(f"macro {name}: split {split * 1e9:.3f} ns, sae source to column "
-        f"{delay * 1e12:.1f} ps, access {min(times) * 1e9:.3f} to {max(times) * 1e9:.3f} ns "
-        f"over the 16 pins")
+        times.append(access.access_time(copy, row, data, bench.vdd))
+    log(f"macro {access.case_name(row, data)}: access {min(times) * 1e9:.3f} to "
+        f"{max(times) * 1e9:.3f} ns over the 16 pins")
     return max(times)
 
 

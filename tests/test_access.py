@@ -233,3 +233,7 @@ def test_load_decks_measure_each_port_in_its_own_window():
     selftest = access.selftest_load_deck("* preamble", VDD, "loads_selftest")
     assert selftest.count(" integ i(Vdout") == access.COLUMNS
     assert "Vdout15 bist_dout15 0 pwl(" in selftest
+    # the 16 dout inputs share the first slot's window
+    assert ".meas tran q_dout15 integ i(Vdout15) from=1.5000e-10 to=6.5000e-10" in selftest
+    assert ".tran 5e-12 5.0000e-10 0 1e-11" in selftest
+    assert ".tran 5e-12 1.5000e-09 0 1e-11" in text
